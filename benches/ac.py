@@ -8,36 +8,22 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 import benchlib as bl  # noqa: E402
 import stage  # noqa: E402
 from labsweet import sparams, waveform  # noqa: E402
 
-BAND = (0.3e9, 2.4e9)
-
-
-def code_at_crossing(vdd):
-    points, _, _, _ = stage.core_crossing(vdd)
-    if not points:
-        print("note: the core has no g3 crossing within codes 0 to 63; code 63 is used")
-        return 63
-    return int(min(63, max(0, round(points[0]))))
-
 
 def run():
     _, vdd, _ = bl.corner()
-    code = code_at_crossing(vdd)
-    lines = stage.includes_top() + [f"vdd vdd 0 {vdd}"] + stage.static_analog(vdd, code)
-    lines += ["vsrc emf 0 dc 0 ac 1", "rsrc emf rf_in 50", "rload rf_out 0 200", "cload rf_out 0 150f",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "ac dec 40 100e6 3e9", "let gain = v(rf_out)/v(rf_in)", "let pin = v(rf_in)",
-              "wrdata ac.txt gain pin", ".endc"]
+    code, lines = stage.driven_stage(vdd)
+    lines += bl.control("ac dec 40 100e6 3e9", "let gain = v(rf_out)/v(rf_in)", "let pin = v(rf_in)",
+                        "wrdata ac.txt gain pin")
     bl.run_deck("ac", "\n".join(lines))
     table = waveform.read_wrdata(bl.workdir() / "ac.txt", complex_default=True)
     frequency = table.frequency
     gain = table.column("gain")
     pin = table.column("pin")
-    band = (frequency >= BAND[0] * 0.999) & (frequency <= BAND[1] * 1.001)
+    band = (frequency >= stage.BAND[0] * 0.999) & (frequency <= stage.BAND[1] * 1.001)
     if band.sum() < 10:
         raise bl.BenchError("too few AC points in the band")
     gain_db = 20 * np.log10(np.abs(gain[band]))

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))    # the measurement package
 SPICE = Path(os.environ.get("LABSWEET_SPICE") or ROOT / "spice")
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
@@ -64,14 +65,30 @@ def header_lines():
     return lines
 
 
-def run_deck(name, body, timeout=1800):
-    """Write DIR/name.sp, run ngspice on it there, and return its output."""
+# ngspice can report a failed load and run on without the device or the
+# sequencer (a d_cosim library that is not found leaves exit status 0), so
+# every such message fails the run.
+LOAD_FAILURES = re.compile(
+    r"failed to load|cannot open shared (library|object)|couldn't be loaded|no entry function"
+    r"|could not find a valid modelname|unable to find definition of model|can't find model"
+    r"|could not find (include|library) file|unknown subckt|too many parameters for subcircuit"
+    r"|mismatched XSPICE/co-simulator",
+    re.IGNORECASE)
+RUN_FAILURES = re.compile(r"^\s*(Error|Fatal)|Simulation interrupted|singular matrix|Timestep too small")
+
+
+def run_deck(name, body, timeout=1800, header=True):
+    """Write DIR/name.sp, run ngspice on it there, and return its output.
+
+    header=False writes the body alone, for a deck that needs no kit.
+    """
     directory = workdir()
     environment = dict(os.environ)
     # the kit's start-up (BSIM nf and W as HSPICE reads them), as under the sign-off
     environment.setdefault("SPICE_USERINIT_DIR", str(ROOT / "benches" / "spiceinit"))
     deck = directory / f"{name}.sp"
-    deck.write_text(f"* {name}\n" + "\n".join(header_lines()) + "\n" + body.replace("$ROOT", str(ROOT)) + "\n.end\n")
+    lines = header_lines() if header else []
+    deck.write_text(f"* {name}\n" + "\n".join(lines) + "\n" + body.replace("$ROOT", str(ROOT)) + "\n.end\n")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True,
                                 stdin=subprocess.DEVNULL, env=environment,
@@ -80,8 +97,7 @@ def run_deck(name, body, timeout=1800):
         raise BenchError(f"{name}: ngspice ran past {timeout} s") from exc
     log = result.stdout + result.stderr
     (directory / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"^\s*(Error|Fatal)|Simulation interrupted|singular matrix|Timestep too small", line)]
+    bad = [line.strip() for line in log.splitlines() if LOAD_FAILURES.search(line) or RUN_FAILURES.search(line)]
     if result.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(bad[:5]))
     return log
@@ -96,6 +112,11 @@ def values(log, tag):
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+def control(*commands):
+    """A control block on one thread whose wrdata tables carry one scale and the vector names."""
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *commands, ".endc"]
 
 
 def figure(name, value, fmt="{:.4g}"):

@@ -51,6 +51,7 @@ def run():
     parser.add_argument("--with-enable", action="store_true",
                         help="cal_start rises together with enable, then a second pulse calibrates")
     args = parser.parse_args()
+    stage.require_sequencer()
     _, vdd, _ = bl.corner()
     points, _, _, _ = stage.core_crossing(vdd)
     code, cycles, _ = calibrate(vdd, args.with_enable)

@@ -8,25 +8,18 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
-import ac  # noqa: E402
 import benchlib as bl  # noqa: E402
 import stage  # noqa: E402
 from labsweet import noise, waveform  # noqa: E402
 
-BAND = (0.3e9, 2.4e9)
-
 
 def run():
     _, vdd, temp = bl.corner()
-    code = ac.code_at_crossing(vdd)
-    lines = stage.includes_top() + [f"vdd vdd 0 {vdd}"] + stage.static_analog(vdd, code)
     # KLU breaks .noise, so the default solver is kept. The mixer's 200 ohm is the
-    # next stage's input, so its own noise is left out (noisy=0).
-    lines += ["vsrc emf 0 dc 0 ac 1", "rsrc emf rf_in 50", "rload rf_out 0 200 noisy=0", "cload rf_out 0 150f",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"noise v(rf_out) vsrc lin 22 {BAND[0]} {BAND[1]}", "setplot noise1",
-              "wrdata noise.txt inoise_spectrum onoise_spectrum", ".endc"]
+    # next stage's input, so its own noise is left out.
+    code, lines = stage.driven_stage(vdd, load_noise=False)
+    lines += bl.control(f"noise v(rf_out) vsrc lin 22 {stage.BAND[0]} {stage.BAND[1]}", "setplot noise1",
+                        "wrdata noise.txt inoise_spectrum onoise_spectrum")
     bl.run_deck("noise", "\n".join(lines))
     table = waveform.read_wrdata(bl.workdir() / "noise.txt")
     inoise = table.column("inoise_spectrum")

@@ -14,6 +14,7 @@ AVERAGE = 0.4e-6
 
 
 def run():
+    stage.require_sequencer()
     _, vdd, _ = bl.corner()
     lines = stage.top_lines(vdd, cal_at=10.0)
     stop = SETTLE + AVERAGE

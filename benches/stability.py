@@ -5,11 +5,7 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
-import ac  # noqa: E402
 import benchlib as bl  # noqa: E402
 import stage  # noqa: E402
 from labsweet import sparams, waveform  # noqa: E402
@@ -19,11 +15,10 @@ BAND = (10e6, 20e9)
 
 def run():
     _, vdd, _ = bl.corner()
-    code = ac.code_at_crossing(vdd)
-    lines = stage.includes_top() + [f"vdd vdd 0 {vdd}"] + stage.static_analog(vdd, code)
-    lines += ["vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"sp dec 25 {BAND[0]} {1.25 * BAND[1]}", "wrdata sp.txt S_1_1 S_1_2 S_2_1 S_2_2", ".endc"]
+    code = stage.code_at_crossing(vdd)
+    lines = stage.static_stage(vdd, code)
+    lines += ["vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50"]
+    lines += bl.control(f"sp dec 25 {BAND[0]} {1.25 * BAND[1]}", "wrdata sp.txt S_1_1 S_1_2 S_2_1 S_2_2")
     bl.run_deck("stability", "\n".join(lines))
     table = waveform.read_wrdata(bl.workdir() / "sp.txt", complex_default=True)
     matrix = sparams.two_port(table.column("S_1_1"), table.column("S_1_2"),

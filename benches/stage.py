@@ -15,6 +15,7 @@ PERIOD = 20e-9                      # 50 MHz clock
 TONE_LOW, TONE_HIGH = 2.0e9, 2.1e9
 TONE_DBM = -25.0                    # available power per tone
 RS = 50.0
+BAND = (0.3e9, 2.4e9)               # gain, S11 and NF
 
 ANALOG_CONTROLS = (["en", "en_b", "sensor_en", "sensor_en_b"]
                    + [f"code{b}" for b in range(6)] + [f"code{b}_b" for b in range(6)]
@@ -50,6 +51,19 @@ def includes_top():
     return [f".include {bl.SPICE / 'labsweet_analog.spice'}"]
 
 
+def static_stage(vdd, code):
+    """The analog top level on its supply, held at a code."""
+    return includes_top() + [f"vdd vdd 0 {vdd}"] + static_analog(vdd, code)
+
+
+def driven_stage(vdd, load_noise=True):
+    """The analog top level at the crossing code, from a 50 ohm AC source into the mixer's load."""
+    code = code_at_crossing(vdd)
+    load = "rload rf_out 0 200" if load_noise else "rload rf_out 0 200 noisy=0"
+    lines = static_stage(vdd, code) + ["vsrc emf 0 dc 0 ac 1", f"rsrc emf rf_in {RS:g}", load, "cload rf_out 0 150f"]
+    return code, lines
+
+
 def core_crossing(vdd):
     """The core's DC g3 crossing: fractional code, g3 per code, and the weights."""
     import sweep
@@ -60,18 +74,34 @@ def core_crossing(vdd):
     return points, g3, km, ka
 
 
+def code_at_crossing(vdd):
+    """The code nearest the core's DC g3 crossing, for the small-signal benches."""
+    points, _, _, _ = core_crossing(vdd)
+    if not points:
+        print("note: the core has no g3 crossing within codes 0 to 63; code 63 is used")
+        return 63
+    return int(min(63, max(0, round(points[0]))))
+
+
 # ------------------------------------------------------------ whole stage in transient
 ENABLE_AT = 20e-9
 CAL_AT = 500e-9
 CAL_CYCLES_MAX = 128
 CODE_PINS = [f"code{bit}" for bit in range(6)]
+SEQUENCER = bl.ROOT / "build" / "cosim" / "labsweet_cal_cosim.so"
+
+
+def require_sequencer():
+    if not SEQUENCER.is_file():
+        raise bl.BenchError(f"the sequencer library {SEQUENCER} is missing; build it with make cosim")
 
 
 def top_lines(vdd, cal_at=CAL_AT, cal_with_enable=False, second_cal_at=None, tones_at=None,
               aux_off=False, terminate=True):
     """labsweet with real clock, enable and cal_start edges, loads on every pin."""
+    require_sequencer()
     lines = [f".include {bl.SPICE / 'labsweet_analog.spice'}", f".include {bl.SPICE / 'labsweet.spice'}",
-             '.model labsweet_cal_sim d_cosim simulation="$ROOT/build/cosim/labsweet_cal_cosim.so" delay=100p',
+             f'.model labsweet_cal_sim d_cosim simulation="{SEQUENCER}" delay=100p',
              f"vdd vdd 0 {vdd}", "iref vdd iref 20u",
              f"vclk clk_src 0 pulse(0 {vdd} {PERIOD / 2} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD})",
              "rclk clk_src clk 50",

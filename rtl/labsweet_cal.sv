@@ -51,6 +51,28 @@ module labsweet_cal (
     } stage_t;
 
     // -------------------------------------------------------------------------
+    // Reset synchroniser
+    // -------------------------------------------------------------------------
+
+    // enable low resets every flop at once, but its release reaches the rest
+    // of the sequencer through two flops on clk, so that no flop leaves reset
+    // within its recovery time of a clock edge. enable_sync rises at the
+    // second rising clk edge after enable, and the sequencer first leaves
+    // its reset state at the third.
+    logic enable_meta;
+    logic enable_sync;
+
+    always_ff @(posedge clk or negedge enable) begin
+        if (!enable) begin
+            enable_meta <= 1'b0;
+            enable_sync <= 1'b0;
+        end else begin
+            enable_meta <= 1'b1;
+            enable_sync <= enable_meta;
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // cal_start synchroniser and edge detector
     // -------------------------------------------------------------------------
 
@@ -60,10 +82,10 @@ module labsweet_cal (
     logic start_edge;
 
     // The whole chain resets to 1, so a cal_start level that is already high
-    // when enable rises is not taken for a rising edge. cal_start must stay
-    // high, and then low, for more than one clock period to be seen.
-    always_ff @(posedge clk or negedge enable) begin
-        if (!enable) begin
+    // when the reset is released is not taken for a rising edge. cal_start
+    // must stay high, and then low, for more than one clock period to be seen.
+    always_ff @(posedge clk or negedge enable_sync) begin
+        if (!enable_sync) begin
             start_meta <= 1'b1;
             start_sync <= 1'b1;
             start_last <= 1'b1;
@@ -142,8 +164,8 @@ module labsweet_cal (
         endcase
     end
 
-    always_ff @(posedge clk or negedge enable) begin
-        if (!enable) begin
+    always_ff @(posedge clk or negedge enable_sync) begin
+        if (!enable_sync) begin
             stage     <= IDLE;
             phase     <= 5'd0;
             bit_index <= BIT_FIRST;
@@ -221,8 +243,8 @@ module labsweet_cal (
     end
 
     // Every output leaves a flop, so the analog switches never see decode glitches.
-    always_ff @(posedge clk or negedge enable) begin
-        if (!enable) begin
+    always_ff @(posedge clk or negedge enable_sync) begin
+        if (!enable_sync) begin
             code      <= CODE_RESET;
             cal_done  <= 1'b0;
             trial     <= 1'b0;

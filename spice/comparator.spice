@@ -57,13 +57,14 @@ xc_samp_n            sense        x_n                            sky130_fd_pr__c
 xc_samp_c1           sense        x_c                            sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 xc_samp_c2           sense        x_c                            sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 
-* wire load estimates
-xc_wire_pa           p_a          vss                            sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc_wire_pb           p_b          vss                            sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc_wire_gp           g_p          vss                            sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc_wire_n            x_n          vss                            sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc_wire_c            x_c          vss                            sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc_wire_gn           g_n          vss                            sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* wire load estimates, plain capacitors until the block is drawn, each
+* the 2.645 fF of the 1 x 1 um MIM that stood here (kit model at tt)
+c_wire_pa            p_a          vss                            2.645f                     $ wire estimate
+c_wire_pb            p_b          vss                            2.645f                     $ wire estimate
+c_wire_gp            g_p          vss                            2.645f                     $ wire estimate
+c_wire_n             x_n          vss                            2.645f                     $ wire estimate
+c_wire_c             x_c          vss                            2.645f                     $ wire estimate
+c_wire_gn            g_n          vss                            2.645f                     $ wire estimate
 
 * reset switches, minimum area for the least injected charge
 xmn_rst_pa           p_a          parst_gate   vref         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -95,8 +96,8 @@ xr_pre1_p            pre1_out_p   vss          vss               sky130_fd_pr__r
 * storage capacitors, four times the next gate load
 xc_oos1_n            pre1_out_n   lvl1_n                         sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 xc_oos1_p            pre1_out_p   lvl1_p                         sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-xc_wire_l1n          lvl1_n       vss                            sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc_wire_l1p          lvl1_p       vss                            sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+c_wire_l1n           lvl1_n       vss                            2.645f                     $ wire estimate
+c_wire_l1p           lvl1_p       vss                            2.645f                     $ wire estimate
 xmn_oos1_n           lvl1_n       oos_reset    vref_lvl     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xmn_oos1_p           lvl1_p       oos_reset    vref_lvl     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
@@ -110,8 +111,8 @@ xr_pre2_p            pre2_out_p   vss          vss               sky130_fd_pr__r
 * storage
 xc_oos2_n            pre2_out_n   lvl2_n                         sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 xc_oos2_p            pre2_out_p   lvl2_p                         sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-xc_wire_l2n          lvl2_n       vss                            sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc_wire_l2p          lvl2_p       vss                            sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+c_wire_l2n           lvl2_n       vss                            2.645f                     $ wire estimate
+c_wire_l2p           lvl2_p       vss                            2.645f                     $ wire estimate
 xmn_oos2_n           lvl2_n       oos_reset    vref_lvl     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xmn_oos2_p           lvl2_p       oos_reset    vref_lvl     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
@@ -125,8 +126,8 @@ xr_pre3_p            pre3_out_p   vss          vss               sky130_fd_pr__r
 * storage
 xc_oos3_n            pre3_out_n   lvl3_n                         sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 xc_oos3_p            pre3_out_p   lvl3_p                         sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-xc_wire_l3n          lvl3_n       vss                            sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc_wire_l3p          lvl3_p       vss                            sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+c_wire_l3n           lvl3_n       vss                            2.645f                     $ wire estimate
+c_wire_l3p           lvl3_p       vss                            2.645f                     $ wire estimate
 xmn_oos3_n           lvl3_n       oos_reset    vref_lvl     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xmn_oos3_p           lvl3_p       oos_reset    vref_lvl     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 

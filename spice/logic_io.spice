@@ -3,8 +3,9 @@
 * ==========================================================================
 
 * Junction areas follow a 0.29 um drain and source extent on every device.
-* Wire load is estimated and is carried by a kit MIM cap of the same value,
-* so that the netlist holds no bare capacitor.
+* Wire loads are estimates and are plain capacitors until the block is drawn.
+* Each has the value at tt of the kit MIM that held it before (5.445 fF for
+* 1.5 x 1.5 um, 9.245 fF for 2 x 2 um).
 
 * ==========================================================================
 * Inverter
@@ -38,7 +39,7 @@ xnfeed   lower out vdd   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 .subckt logic_buffer vdd vss in out
 xfirst  vdd vss in       inverted logic_inverter wn=0.42 wp=1.13 $ minimum load on the pin
 xsecond vdd vss inverted out      logic_inverter wn=1    wp=2.7  $ fanout of two into the wire and the next stage
-xwire   out vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5            $ 5 fF of wire
+cwire   out vss 5.445f                                             $ 5.4 fF of wire
 .ends logic_buffer
 
 * ==========================================================================
@@ -56,8 +57,8 @@ xpassn      inverted vdd matched vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xpassp      inverted vss matched vdd sky130_fd_pr__pfet_01v8 w=1.13 l=0.15 ad=0.33 as=0.33 pd=2.8 ps=2.8 $ as the restore pfet
 xtrue       vdd vss matched  out   logic_inverter wn={wn} wp={wp}
 xcomplement vdd vss restored out_b logic_inverter wn={wn} wp={wp}
-xwire       out   vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5 fF of wire to the analog
-xwire_b     out_b vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5 fF of wire to the analog
+cwire       out   vss 5.445f                                  $ 5.4 fF of wire to the analog
+cwire_b     out_b vss 5.445f                                  $ 5.4 fF of wire to the analog
 .ends logic_pair
 
 * ==========================================================================
@@ -77,7 +78,7 @@ xd4 vdd vss d3 out logic_slow
 .subckt logic_slow vdd vss in out
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.13 l=0.5 ad=0.33 as=0.33 pd=2.8 ps=2.8
-xload out vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3                $ 18 fF sets the stage delay
+xload out vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3                $ 20 fF sets the stage delay
 .ends logic_slow
 
 * ==========================================================================
@@ -87,7 +88,7 @@ xload out vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3                $ 18 fF sets the
 .subckt logic_pin vdd vss in out
 xfirst  vdd vss in    drive logic_inverter wn=1 wp=2.7 $ taper of four into the output stage
 xoutput vdd vss drive out   logic_inverter wn=4 wp=8   $ 1 pF off chip, 1.4 ns rise at tt
-xwire   out vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2     $ 9 fF of wire to the pad
+cwire   out vss 9.245f                                 $ 9.2 fF of wire to the pad
 .ends logic_pin
 
 * ==========================================================================
@@ -105,7 +106,7 @@ xwire   out vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2     $ 9 fF of wire to the pad
 * ------------------------------------------------------------ pin inputs
 xclk_trigger     vdd vss clk         clk_inverted  logic_schmitt
 xclk_buffer      vdd vss clk_inverted clk_buf      logic_inverter wn=1 wp=2.7 $ fanout of two into the wire
-xclk_wire        clk_buf vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5           $ 5 fF of wire
+cclk_wire        clk_buf vss 5.445f                                            $ 5.4 fF of wire
 xenable_buffer   vdd vss enable      enable_buf    logic_buffer
 xstart_buffer    vdd vss cal_start   cal_start_buf logic_buffer
 xdecision_buffer vdd vss decision    decision_buf  logic_buffer

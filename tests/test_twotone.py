@@ -7,7 +7,14 @@ import math
 import numpy as np
 import pytest
 
-from labsweet.twotone import analyze_two_tone, coherent_bins, tone_amplitudes, tone_power_dbm
+from labsweet.twotone import (
+    analyze_two_tone,
+    available_power_dbm,
+    coherent_bins,
+    delivered_tone_power,
+    tone_amplitudes,
+    tone_power_dbm,
+)
 
 F_LOW = 2.0e9
 F_HIGH = 2.1e9
@@ -95,6 +102,83 @@ def test_gain_and_power():
 def test_tone_power():
     assert tone_power_dbm(math.sqrt(2 * 50 * 10 ** (-2.5) * 1e-3)) == pytest.approx(-25.0, abs=1e-9)
     assert tone_power_dbm(1.0, 100.0) == pytest.approx(10 * math.log10(5.0), abs=1e-9)
+
+
+# ------------------------------------------------------------------ delivered power
+# A 50 ohm source drives a different load at each tone.
+#   2.0 GHz: EMF 0.2 V peak into 30 + j40 ohm.
+#     I = 0.2 / (80 + j40) = (2 - j1) mA, V = I (30 + j40) = 0.10 + j0.05 V
+#     P = Re(V I*) / 2 = (0.2 mW - 0.05 mW) / 2 = 75 uW (-11.249 dBm)
+#     available 0.2^2 / (8 * 50) = 100 uW (-10 dBm)
+#   2.1 GHz: EMF 0.1 V peak into 100 - j50 ohm.
+#     I = 0.1 / (150 - j50) = (0.6 + j0.2) mA, V = I (100 - j50) = 0.07 - j0.01 V
+#     P = (42 uW - 2 uW) / 2 = 20 uW (-16.990 dBm)
+#     available 0.1^2 / 400 = 25 uW (-16.021 dBm)
+PORT_LOW = (0.10 + 0.05j, 2e-3 - 1e-3j)
+PORT_HIGH = (0.07 - 0.01j, 0.6e-3 + 0.2e-3j)
+
+
+def port_waveforms(time):
+    def tone(phasor, frequency):
+        return np.real(phasor * np.exp(2j * np.pi * frequency * time))
+
+    voltage = 0.45 + tone(PORT_LOW[0], F_LOW) + tone(PORT_HIGH[0], F_HIGH)
+    current = -1e-4 + tone(PORT_LOW[1], F_LOW) + tone(PORT_HIGH[1], F_HIGH)
+    voltage += 1e-4 * np.cos(2 * np.pi * (2 * F_LOW - F_HIGH) * time)
+    current += 1e-6 * np.cos(2 * np.pi * (2 * F_HIGH - F_LOW) * time + 0.4)
+    return voltage, current
+
+
+@pytest.fixture
+def port():
+    time = uneven_time()
+    return (time, *port_waveforms(time))
+
+
+@pytest.mark.parametrize("order, watts, dbm", [
+    ((F_LOW, F_HIGH), (75e-6, 20e-6), (-11.249, -16.990)),
+    ((F_HIGH, F_LOW), (20e-6, 75e-6), (-16.990, -11.249)),
+], ids=["f1<f2", "f1>f2"])
+def test_delivered_power_into_mismatched_port(port, order, watts, dbm):
+    power = delivered_tone_power(*port, T0, WINDOW, *order)
+    assert (power.tone_f1, power.tone_f2) == pytest.approx(watts, rel=1e-3)
+    assert (power.tone_f1_dbm, power.tone_f2_dbm) == pytest.approx(dbm, abs=0.005)
+
+
+def test_available_power():
+    assert available_power_dbm(0.2) == pytest.approx(-10.0, abs=1e-9)
+    assert available_power_dbm(0.1) == pytest.approx(-16.021, abs=0.001)
+    # V^2 / (2 * 50 ohm) at the 2.0 GHz port reads above the available power
+    assert tone_power_dbm(abs(PORT_LOW[0]), 50.0) == pytest.approx(-9.031, abs=0.005)
+
+
+def test_current_out_of_the_port_fails(port):
+    time, voltage, current = port
+    power = delivered_tone_power(time, voltage, -current, T0, WINDOW)
+    assert power.tone_f1 == pytest.approx(-75e-6, rel=1e-3)
+    with pytest.raises(ValueError, match="not positive"):
+        power.tone_f1_dbm
+
+
+def with_nan(values):
+    values = values.copy()
+    values[len(values) // 3] = np.nan
+    return values
+
+
+@pytest.mark.parametrize("garble, message", [(with_nan, "NaN"), (lambda values: values[:-7], "differ in shape")],
+                         ids=["nan", "short"])
+def test_delivered_power_garbled_current(port, garble, message):
+    time, voltage, current = port
+    with pytest.raises(ValueError, match=message):
+        delivered_tone_power(time, voltage, garble(current), T0, WINDOW)
+
+
+def test_delivered_power_truncated():
+    time = uneven_time(stop=18e-9)
+    voltage, current = port_waveforms(time)
+    with pytest.raises(ValueError, match="shorter than the window"):
+        delivered_tone_power(time, voltage, current, T0, WINDOW)
 
 
 # ------------------------------------------------------------------ window checks

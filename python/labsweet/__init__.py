@@ -18,14 +18,25 @@ from .sparams import (
     y_to_s,
     z_to_s,
 )
-from .twotone import ToneAmplitudes, TwoToneResult, analyze_two_tone, tone_amplitudes
+from .twotone import (
+    ToneAmplitudes,
+    TonePower,
+    TwoToneResult,
+    analyze_two_tone,
+    available_power_dbm,
+    delivered_tone_power,
+    tone_amplitudes,
+)
 from .waveform import Waveform, read_wrdata
 
 __all__ = [
     "ToneAmplitudes",
+    "TonePower",
     "TwoToneResult",
     "Waveform",
     "analyze_two_tone",
+    "available_power_dbm",
+    "delivered_tone_power",
     "mu_factor",
     "mu_min",
     "noise_factor",

@@ -16,6 +16,12 @@ smaller of the two per-tone gains.
 The largest time step inside the window must not exceed 1/16 of the period of
 the upper IM3 product (28 ps for tones at 2.0 and 2.1 GHz), otherwise the
 spline error rises towards the IM3 floor and the analysis is refused.
+
+The power delivered into a port at each tone is Re(V I*)/2, from the phasors
+of the port voltage and of the current into the port (the current in the
+source resistor). It cannot exceed the power available from the source. The
+squared voltage over a resistance is the delivered power only where the port
+is that resistance.
 """
 
 from __future__ import annotations
@@ -103,6 +109,22 @@ class TwoToneResult:
         return mean_tone_power_dbm(self.output, self.rload)
 
 
+@dataclass(frozen=True)
+class TonePower:
+    f1: float
+    f2: float
+    tone_f1: float
+    tone_f2: float
+
+    @property
+    def tone_f1_dbm(self) -> float:
+        return watts_to_dbm(self.tone_f1)
+
+    @property
+    def tone_f2_dbm(self) -> float:
+        return watts_to_dbm(self.tone_f2)
+
+
 # ------------------------------------------------------------------ window checks
 def coherent_bins(f1: float, f2: float, window: float) -> tuple[int, int]:
     if not (f1 > 0 and f2 > 0 and window > 0):
@@ -177,7 +199,7 @@ def check_step(time: np.ndarray, t0: float, window: float, top: float) -> None:
 
 
 # ------------------------------------------------------------------ spectrum
-def tone_amplitudes(
+def tone_phasors(
     time: np.ndarray,
     values: np.ndarray,
     t0: float,
@@ -185,7 +207,8 @@ def tone_amplitudes(
     f1: float = F1,
     f2: float = F2,
     samples: int | None = None,
-) -> ToneAmplitudes:
+) -> np.ndarray:
+    """Peak phasors at f1, f2, 2*f1 - f2 and 2*f2 - f1, in that order."""
     bin1, bin2 = coherent_bins(f1, f2, window)
     time = np.asarray(time, dtype=float)
     check_scale(time, label="time")
@@ -200,8 +223,45 @@ def tone_amplitudes(
         raise ValueError(f"{samples} samples put {top:.6g} Hz above the Nyquist bin")
 
     uniform = resample_uniform(time, values, t0, window, samples)
-    spectrum = np.abs(np.fft.rfft(uniform)) * 2 / samples
-    return ToneAmplitudes(f1, f2, *(float(spectrum[index]) for index in bins))
+    spectrum = np.fft.rfft(uniform) * 2 / samples
+    return spectrum[list(bins)]
+
+
+def tone_amplitudes(
+    time: np.ndarray,
+    values: np.ndarray,
+    t0: float,
+    window: float,
+    f1: float = F1,
+    f2: float = F2,
+    samples: int | None = None,
+) -> ToneAmplitudes:
+    phasors = tone_phasors(time, values, t0, window, f1, f2, samples)
+    return ToneAmplitudes(f1, f2, *(float(abs(phasor)) for phasor in phasors))
+
+
+def delivered_tone_power(
+    time: np.ndarray,
+    voltage: np.ndarray,
+    current: np.ndarray,
+    t0: float,
+    window: float,
+    f1: float = F1,
+    f2: float = F2,
+    samples: int | None = None,
+) -> TonePower:
+    """Average power per tone into a port, from its voltage and the current into it."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.shape != time.shape or current.shape != time.shape:
+        raise ValueError(
+            f"time, voltage and current differ in shape ({time.shape}, {voltage.shape}, {current.shape})"
+        )
+    volts = tone_phasors(time, voltage, t0, window, f1, f2, samples)
+    amperes = tone_phasors(time, current, t0, window, f1, f2, samples)
+    power = 0.5 * np.real(volts[:2] * np.conj(amperes[:2]))
+    return TonePower(f1, f2, float(power[0]), float(power[1]))
 
 
 def analyze_two_tone(
@@ -238,6 +298,19 @@ def tone_gain_db(tones_in: ToneAmplitudes, tones_out: ToneAmplitudes) -> float:
         ratio_db(tones_out.tone_f1, tones_in.tone_f1),
         ratio_db(tones_out.tone_f2, tones_in.tone_f2),
     )
+
+
+def watts_to_dbm(power: float) -> float:
+    if not power > 0:
+        raise ValueError(f"tone power {power:.4g} W is not positive, so no power flows into the port")
+    return 10 * math.log10(power / 1e-3)
+
+
+def available_power_dbm(emf: float, resistance: float = 50.0) -> float:
+    """Power available from a source of peak EMF behind a resistance."""
+    if not resistance > 0:
+        raise ValueError(f"resistance must be positive, got {resistance}")
+    return watts_to_dbm(emf**2 / (8 * resistance))
 
 
 def tone_power_dbm(amplitude: float, resistance: float = 50.0) -> float:

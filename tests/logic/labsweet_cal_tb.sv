@@ -258,6 +258,44 @@ module labsweet_cal_tb;
         $display("%-24s enable fell in cycle %0d, outputs back to reset state", name, abort_cycle);
     endtask
 
+    // Release enable at offset ns from a rising clk edge (negative is before
+    // it). The reset must reach the sequencer two edges later, or one edge
+    // later when the release coincides with an edge and that edge takes it.
+    task automatic release_enable(input real offset, input string name);
+        int edges;
+
+        #(edge_offset());
+        enable = 1'b0;
+        #1;
+        compare(RESET_STATE, name, 0);
+        repeat (3) @(posedge clk);
+
+        if (offset < 0.0) begin
+            #(PERIOD + offset);
+        end else begin
+            @(posedge clk);
+            if (offset > 0.0)
+                #(offset);
+        end
+        enable = 1'b1;
+
+        edges = 0;
+        while (dut.enable_sync !== 1'b1 && edges < 4) begin
+            @(posedge clk);
+            #1;
+            edges = edges + 1;
+            compare(RESET_STATE, name, edges);
+        end
+        if (offset == 0.0)
+            check(edges == 1 || edges == 2, {name, ": reset released one or two edges after enable"});
+        else
+            check(edges == 2, {name, ": reset released two edges after enable"});
+
+        expect_quiet(10, name);
+        $display("%-24s enable released %7.3f ns from a clk edge, reset left after %0d edges",
+                 name, offset, edges);
+    endtask
+
     // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
@@ -268,6 +306,10 @@ module labsweet_cal_tb;
     int  rounded   [0:21] = '{    1,    8,    8,   32,   32,   55,   62,    0,
                                   0,    1,   16,   16,   24,   40,   48,   48,
                                  63,   63,   63,   63,    0,   12};
+
+    real release_offsets [0:9] = '{-10.0, -0.003, -0.001, 0.0, 0.001, 0.003, 5.0, 9.998, 10.002, 15.0};
+    real release_crossings [0:9] = '{ 9.6, 44.4, 27.6, 36.4, 5.4, 60.6, 18.4, 33.6, 2.6, 49.4};
+    int  release_rounded   [0:9] = '{   10,   44,   28,   36,   5,   61,   18,   34,   3,   49};
 
     logic [5:0] first_code;
 
@@ -353,6 +395,14 @@ module labsweet_cal_tb;
         #(edge_offset());
         enable = 1'b1;
         expect_quiet(10, "enable low after cal_done");
+
+        // enable released at phases of the clock, each after a finished calibration
+        calibrate(42.6, 43, -1, "before release");
+        for (int index = 0; index < 10; index++) begin
+            check(cal_done === 1'b1, "release: cal_done high before enable falls");
+            release_enable(release_offsets[index], "release at clock phase");
+            calibrate(release_crossings[index], release_rounded[index], -1, "after release");
+        end
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
