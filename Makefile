@@ -3,12 +3,13 @@
 # =============================================================================
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER  ?= tt
 RUNS    := build/run
 
 export LABSWEET_CORNER := $(CORNER)
 
-.PHONY: all cosim demo test pytest signoff pending records clean
+.PHONY: all cosim layout layout-png demo test pytest signoff pending records clean
 
 all: cosim
 
@@ -18,6 +19,13 @@ all: cosim
 
 cosim:
 	$(MAKE) -C rtl cosim
+
+# Drawn blocks, written to build/layout (KLAYOUT_PYTHON needs the klayout module)
+layout:
+	$(KLAYOUT_PYTHON) layout/ds_core.py
+
+layout-png:
+	$(KLAYOUT_PYTHON) layout/ds_core.py --png doc/img/ds_core_layout.png
 
 # -----------------------------------------------------------------------------
 # Main job: calibrate the whole stage at one corner, then measure IM3

@@ -21,7 +21,7 @@ CORNERS = {
     "ff_cold": ("ff", "low",  "low",     1.98, -40),
 }
 
-BLOCKS = ["ds_core", "bias", "aux_dac", "aux_replica", "g3_sensor", "comparator", "logic_io"]
+BLOCKS = ["ds_core", "out_reg", "bias", "aux_dac", "aux_replica", "g3_sensor", "comparator", "logic_io"]
 
 
 class BenchError(RuntimeError):

@@ -11,12 +11,13 @@
 + en en_b sen sen_b code0 code1 code2 code3 code4 code5 code0_b code1_b code2_b code3_b code4_b code5_b
 + trial trial_b amp amp_b dir dir_b az az_b laz laz_b vmid km=0.86 ka=0.93
 
-xbias  vdd vss iref en en_b sen sen_b vb_main vb_casc vb_bleed vp_unit vn_unit vp_dac icomp vmid bias
+xbias  vdd vss iref en en_b sen sen_b vb_main vb_casc vb_out vp_unit vn_unit vp_dac icomp vmid bias
+xreg   vdd vss out vb_out vn_unit en vb_bleed out_reg
 ecm    vbm_core vb_main vpert vss {km}
 eca    vba_core vb_aux  vpert vss {ka}
-xcore  vddc vss rf_in rf_out vbm_core vb_casc vb_bleed vba_core ds_core
+xcore  vddc vss rf_in rf_out vbm_core vb_casc vba_core vb_bleed out ds_core
 xdac   vdd vss vp_dac code0 code1 code2 code3 code4 code5
-+      code0_b code1_b code2_b code3_b code4_b code5_b trial trial_b iaux_core iaux_sense aux_dac
++      code0_b code1_b code2_b code3_b code4_b code5_b trial trial_b sen iaux_core iaux_sense aux_dac
 xrep   vss iaux_core vb_aux aux_replica
 xsens  vdd vss vb_main vb_casc vb_bleed vp_unit vn_unit iaux_sense sen sen_b
 +      amp amp_b dir dir_b az az_b laz laz_b vmid sense g3_sensor

@@ -68,7 +68,8 @@ def core_crossing(vdd):
     """The core's DC g3 crossing: fractional code, g3 per code, and the weights."""
     import sweep
     km, ka = sweep.gain_weights(vdd)
-    log = bl.run_deck("core_dc", sweep.deck(vdd, km, ka, sensor=False))
+    # equal gate offsets, as the sweep bench defines the core's DC g3
+    log = bl.run_deck("core_dc", sweep.deck(vdd, 1.0, 1.0, sensor=False))
     g3 = sweep.core_g3(bl.workdir())
     points = sweep.crossing(np.arange(64), g3)
     return points, g3, km, ka

@@ -2,7 +2,7 @@
 * bias.spice    Reference mirrors and replica biases, enable-gated
 * ==========================================================================
 
-.subckt bias vdd vss iref en en_b sensor_en sensor_en_b vb_main vb_casc vb_bleed
+.subckt bias vdd vss iref en en_b sensor_en sensor_en_b vb_main vb_casc vb_out
 + vp_unit vn_unit vp_dac icomp vmid
 
 * ------------------------------------------------------------ reference input
@@ -19,7 +19,7 @@ xoffp  vp_unit en     vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * M1 replica is one 5 um finger of the 36 in the core, cascoded by a device of M2's
 * current density, so its drain sits where the core's mid node sits.
 xmpm   vb_main vp_unit vdd vdd sky130_fd_pr__pfet_01v8 w=136.7 l=1 nf=8 ad=19.82 as=24.78 pd=139 ps=173.8 $ 342 uA, 12.3 mA in M1
-xm2r   vb_main vb_casc mr  vss sky130_fd_pr__nfet_01v8 w=26.03 l=0.15 nf=5 ad=4.529 as=4.529 pd=32.98 ps=32.98 $ M2 density, 13 uA/um
+xm2r   vb_main vb_casc mr  vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 nf=2 ad=1.276 as=2.552 pd=10.38 ps=20.76 $ M2 density, 39 uA/um
 xm1r   mr     vb_main vss vss sky130_fd_pr__nfet_01v8 w=5   l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one M1 finger
 xoffm  vb_main en_b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xcbm   vb_main vss  sky130_fd_pr__cap_mim_m3_1 w=21 l=21                                       $ 0.9 pF, quiet bias feed
@@ -30,16 +30,19 @@ xcbm   vb_main vss  sky130_fd_pr__cap_mim_m3_1 w=21 l=21                        
 * M2 leaves saturation. The low impedance settles the node, and vb_main through the
 * replica's cascode, in 30 ns after enable.
 xmpc   vb_casc vp_unit vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=5 ad=5.8 as=7.0 pd=48 ps=58  $ 100 uA
-xmcd   vb_casc vb_casc lvl vss sky130_fd_pr__nfet_01v8 w=8.9 l=0.15 nf=2 ad=1.3 as=2.6 pd=11 ps=20 $ 11 uA/um like M2
+xmcd   vb_casc vb_casc lvl vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 39 uA/um like M2
 xrlvl  lvl    vss vss sky130_fd_pr__res_high_po w=0.35 l=4.06                                  $ 5 kohm, 0.5 V
 xoffc  vb_casc en_b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xcbc   vb_casc vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                       $ 0.8 pF, holds the cascode gate at RF
 
-* ------------------------------------------------------------ bleeder bias
-xmnb   vb_bleed vn_unit vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74   $ 250 uA, 6 mA in the bleeder
-xmbr   vb_bleed vb_bleed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of 24 bleeder fingers
-xoffb  vb_bleed en   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xcbb   vb_bleed vdd  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                      $ 0.8 pF to vdd, bleeder gate quiet
+* ------------------------------------------------------------ output level reference
+* vb_out = lvl + 0.42 (vdd - lvl): 1.04 V at tt, 0.93 V at ss_hot. It tracks the mid
+* replica, so M2 keeps its Vds, and leaves the bleeder at out 58 % of the rest. At
+* ss_hot a higher level left the bleeder short of current, a lower one cost M2 its
+* headroom and 1.5 dB of the IM3 improvement.
+xrot   vdd    vb_out vss sky130_fd_pr__res_high_po w=0.35 l=319                               $ 348 kohm
+xrob   vb_out lvl    vss sky130_fd_pr__res_high_po w=0.35 l=231                               $ 252 kohm
+xcbo   vb_out vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                        $ 0.2 pF
 
 * ------------------------------------------------------------ DAC unit bias
 * The DAC's unit pfet is w 1 l 4 at 3 uA. Its diode is four units at 12 uA.

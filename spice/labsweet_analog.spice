@@ -7,13 +7,15 @@
 + trial trial_b ladder_amp ladder_amp_b ladder_dir ladder_dir_b sense_az sense_az_b ladder_az ladder_az_b
 + rst_p rst_p_b samp_c samp_c_b rst_n rst_n_b samp_2c samp_2c_b latch latch_b decision
 
-xbias  vdd vss iref en en_b sensor_en sensor_en_b vb_main vb_casc vb_bleed
+xbias  vdd vss iref en en_b sensor_en sensor_en_b vb_main vb_casc vb_out
 +      vp_unit vn_unit vp_dac icomp vmid bias
 
-xcore  vdd vss rf_in rf_out vb_main vb_casc vb_bleed vb_aux ds_core
+xcore  vdd vss rf_in rf_out vb_main vb_casc vb_aux vb_bleed out ds_core
+
+xreg   vdd vss out vb_out vn_unit en vb_bleed out_reg
 
 xdac   vdd vss vp_dac code0 code1 code2 code3 code4 code5
-+      code0_b code1_b code2_b code3_b code4_b code5_b trial trial_b iaux_core iaux_sense aux_dac
++      code0_b code1_b code2_b code3_b code4_b code5_b trial trial_b sensor_en iaux_core iaux_sense aux_dac
 
 xrep   vss iaux_core vb_aux aux_replica
 
