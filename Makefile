@@ -62,7 +62,7 @@ records: cosim
 	{ echo "# cal.py --with-enable at $(CORNER), schematic: cal_start rises with enable, then pulses again"; \
 	  LABSWEET_RUN=$(RUNS)/cal_enable_$(CORNER) $(PYTHON) benches/cal.py --with-enable; } \
 	  > doc/records/cal_enable_$(CORNER).txt
-	LABSWEET_RUN=$(RUNS)/im3_code_$(CORNER) $(PYTHON) benches/im3_code.py
+	LABSWEET_RUN=$(RUNS)/im3_paths_$(CORNER) $(PYTHON) benches/im3_paths.py --out doc/records
 
 clean:
 	rm -rf build

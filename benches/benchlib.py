@@ -19,6 +19,11 @@ CORNERS = {
     "ss_hot":  ("ss", "high", "high",    1.62,  85),
     "ss_cold": ("ss", "high", "high",    1.62, -40),
     "ff_cold": ("ff", "low",  "low",     1.98, -40),
+    # crossings outside the locked corners, for stand-alone runs only
+    "ff_hot_low":   ("ff", "low",  "low",  1.62,  85),
+    "ss_cold_lowrc": ("ss", "low",  "low",  1.62, -40),
+    "ff_cold_highrc": ("ff", "high", "high", 1.98, -40),
+    "ss_hot_lowrc": ("ss", "low",  "low",  1.62,  85),
 }
 
 BLOCKS = ["ds_core", "out_reg", "bias", "aux_dac", "aux_replica", "g3_sensor", "comparator", "logic_io"]

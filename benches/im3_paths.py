@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import argparse
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -135,7 +136,10 @@ def run():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"im3_paths_{corner}.txt"
-    lines = [f"# im3_paths.py at {corner}, schematic: core, bias, regulator, DAC and replica at static codes,",
+    revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=bl.ROOT, capture_output=True,
+                              text=True).stdout.strip() or "unknown"
+    lines = [f"# im3_paths.py at {corner}, revision {revision}, schematic: core, bias, regulator, DAC and",
+             "# replica at static codes,
              f"# -25 dBm per tone from 50 ohm into 200 ohm || 150 fF. DC g3 at equal gate offsets, out held.",
              f"# DC crossing at code {crossings[0]:.2f}" if crossings else "# no DC crossing within the codes run",
              "#",

@@ -7,8 +7,9 @@ Labsweet stage: design
 
 Labsweet is a single-ended shunt-feedback gain stage for 0.3 to 2.4 GHz on SKY130.
 A cascoded common-source main device (M1, nfet_01v8, 36 fingers of 5 um at
-L 0.18 um, about 11.4 mA) and an auxiliary device (M3, nfet_01v8, 36 fingers of
-10 um at L 0.2 um, weak inversion) share the cascode node ``mid``. The positive
+L 0.18 um, about 11.5 mA) and an auxiliary device (M3, nfet_01v8, 36 fingers of
+10 um at L 0.2 um, weak inversion) share the cascode node ``mid``, and the
+cascode M2 carries their whole current to the output. The positive
 third-order transconductance (g3) of M3 cancels the negative g3 of M1
 (derivative superposition). A DC calibration sets the current of M3 so that the
 composite DC g3 of the core crosses zero. It uses a g3 sensor built from exact
@@ -20,18 +21,21 @@ The blocks are listed below. Each is one SPICE subcircuit in ``spice/``.
 ============== ==============================================================
 block          contents
 ============== ==============================================================
-ds_core        M1, M2 (cascode, 96 fingers of 5 um), pfet bleeder at ``mid``
-               (24 fingers of 8 um at L 0.3 um, 6 mA), M3, RL 126 ohm, Rf
-               233 ohm with Cf 4 pF, Cout 5 pF, main gate fed through Cc_m
-               2.9 pF against its own gate capacitance (k_m 0.88), auxiliary
-               gate through Cc_a 6.7 pF (k_a 0.91), bias feeds through 40 and
-               20 kohm, RC filters on the bleeder and cascode gates, 10 kohm
-               from ``rf_in`` and 3 kohm from ``rf_out`` to vss
+ds_core        M1, M3, M2 (cascode, 60 fingers of 5 um at L 0.15 um), pfet
+               bleeder at ``out`` (50 fingers of 8.4 um at L 0.3 um, 5 to
+               8.5 mA), RL 180 ohm, Rf 250 ohm with Cf 4 pF, Cout 5 pF, main
+               gate fed through Cc_m 1.5 pF against its own gate capacitance
+               (k_m 0.80), auxiliary gate through Cc_a 8.7 pF (k_a 0.91), bias
+               feeds through 80 and 20 kohm, RC filter on the cascode gate,
+               10 kohm from ``rf_in`` and 3 kohm from ``rf_out`` to vss
+out_reg        output-level regulator: degenerated nfet pair with a pfet
+               mirror (4 uA), sensing ``out`` through 100 kohm and 0.1 pF and
+               driving the bleeder's gate against vb_out
 bias           20 uA reference, one-finger replica of M1 under an M2-density
                cascode (vb_main), cascode bias (vb_casc, 100 uA in a diode
-               over 5 kohm), one-finger bleeder replica (vb_bleed), unit
-               references for the sensor and the DAC, mid-rail divider, all
-               gated by enable
+               over 5 kohm), output level vb_out from a divider between vdd
+               and the mid replica, unit references for the sensor and the
+               DAC, mid-rail divider, all gated by enable
 aux_dac        6-bit binary DAC of 3 uA pfet units with two matched outputs,
                3.5 units of base and a half unit steered out during a trial
 aux_replica    diode replica of M3 (same device) turning the DAC current into
@@ -125,22 +129,62 @@ bit, cycle 16-17  latch in 16, decision taken at the end of 17
 The bit is kept when the decision is 1, that is when the composite g3 is
 negative. Because the trial decides at code - 1/2 LSB, the search rounds.
 
-3. Core DC g3
-=============
+3. Core
+=======
+
+3.1 DC g3 and the RF null
+-------------------------
 
 The composite DC g3 of the core is the third derivative of the current that the
 core draws from its output node, with the output held at its quiescent voltage,
-with respect to a DC step applied to the two gates in the ratio k_m : k_a. The
-output is held because the drop across RL at DC is an output-side effect that
-the RF load does not share. The sweep bench evaluates it from a fifth-order fit
-over +/-24 mV at every code.
+with respect to a DC step applied equally to both gates (vb_main and vb_aux).
+The sweep bench evaluates it from a fifth-order fit over +/-24 mV at every code,
+and the sensor's ladders use equal steps at the two gates.
+
+At 2.0/2.1 GHz the IM3 at the DC crossing is not zero. Its residual is measured
+by ``benches/im3_paths.py``, which fits the IM3 phasor against the DC g3 over
+the codes as a complex line and reads the line at the DC crossing. Two paths set
+the residual, as the table shows.
+
+======================= ====================================== ===================================
+path                    cause                                  measure taken
+======================= ====================================== ===================================
+quadrature, mid node    M2's Vgs follows the signal current    M2 carries the whole 11.5 mA; the
+                        when M2 carries a small current; the   bleeder sits at ``out``
+                        mid capacitance turns it into current
+in phase, output swing  the output swings at RF but is held    k_a / k_m = 1.14 at RF, so the aux
+                        in the DC definition                   g3 counts 1.47 times its DC share
+======================= ====================================== ===================================
+
+The trim is fixed, so the part of the output-swing term that varies with the
+corner is left. It is largest at ss_hot, where M2 and the bleeder share 1.2 V
+of headroom.
+
+3.2 Output level
+----------------
+
+RL (180 ohm) carries only part of the pair current, so that the gain does not
+cost headroom. The bleeder supplies the rest from vdd into ``out``. The
+regulator (out_reg) holds ``out`` at vb_out by driving the bleeder's gate, so the
+split between RL and the bleeder follows RL's corner and the supply. vb_out is
+lvl + 0.42 (vdd - lvl), where lvl replicates ``mid``. It is 1.04 V at tt,
+1.08 V at ff_cold and 0.95 V at ss_hot, where the bleeder reaches its full
+current and ``out`` settles near 0.93 V.
 
 4. Loops and start-up
 =====================
 
+The output-level regulator is the stage's only DC feedback loop. Its dominant
+pole is the 4 pF on the bleeder's gate, and its second pole is the 0.1 pF sense
+filter at 16 MHz. The loop bench (``benches/out_reg_loop.sp``) breaks the loop
+at the regulator's sense input with the core loaded as in the stage. Its phase
+margin is the project's own row regulator_phase_margin (45 degrees or more).
+The unity-gain frequency stays near 1 to 1.6 MHz, far below the 20 MHz and
+100 MHz tone spacings, so the loop does not act on the difference tones.
+
 The comparator's offset storage is open loop (capacitors between the stages,
-reset during rst_p), so no auto-zero loop closes around its preamplifier and
-there is no loop-gain bench. The only feedback loop of the stage is the RF
-shunt feedback, whose stability is the mu row. Every bias derives from the
-20 uA reference, so no block is self-biased and no start-up bench is needed;
-with enable low every bias node is pulled to its off rail.
+reset during rst_p), so no auto-zero loop closes around its preamplifier. The RF
+shunt feedback's stability is the mu row. Every bias derives from the 20 uA
+reference, so no block is self-biased and no start-up bench is needed. With
+enable low every bias node is pulled to its off rail, the regulator's tail has
+no current and the bleeder's gate is pulled to vdd.

@@ -32,7 +32,54 @@ on the design as it stood at that step; they are not the sign-off figures.
 
 1.5 At 1.62 V, M2 drops close to triode at ss_hot
    The hot, high-resistance corner raises the RL drop by about 22 %, and a triode
-   M2 doubles the composite g3. Open: see the pending list.
+   M2 doubles the composite g3. Fixed by the output-level regulator (1.9).
+
+1.6 The DC crossing was 3.7 dB from the 2 GHz null (first attempt on the residual)
+   Runs of ``benches/im3_paths.py``'s method on the first cut (core with its real
+   bias, IM3 phasor at 2.0/2.1 GHz against the auxiliary current, fitted as a
+   complex line against the DC g3, tt) put the residual at the DC crossing at
+   -1.07 |g3,off| in phase and -0.83 in quadrature. Driving both gates from ideal
+   sources and holding out left the quadrature part (-0.78). Holding mid as well
+   removed it. Adding 0.5 pF at mid moved the residual by 0.37 |g3,off|, and
+   removing the drain junctions at mid moved it by less than 0.03. Cause: M2
+   carried only 5.6 mA, so its Vgs moved with a signal current that was a large
+   fraction of its own current, and the capacitance at mid turned that third-order
+   voltage into a quadrature output current. The g3 of a device whose current
+   follows ln(I) grows as (gm1 / I2)^3, so halving M2's current costs a factor of
+   eight.
+
+1.7 Bleeder moved to out (second attempt)
+   With the bleeder at out and M2 carrying the whole 11.5 mA, the quadrature part
+   fell to 0.01 to 0.07 |g3,off| at tt. The in-phase part stayed at -0.6 and the
+   improvement at the DC crossing was 8.0 dB at tt. Loading out with 15 ohm
+   through 200 pF cut the residual to -0.10, so the rest came from the output
+   swing, which the DC definition holds still. A longer M2 (L 0.25 and 0.35 um) and a
+   longer M3 (L 0.35 and 0.5 um) made it worse. At ss_hot the bleeder's current
+   fell with the pfet and out sank to 0.66 V, where the aux device no longer moved
+   IM3 at all.
+
+1.8 Divider trim at equal gate offsets (third attempt)
+   The DC g3 is now defined at equal gate offsets, so the RF drive ratio k_a / k_m
+   trims the in-phase part. Cc_m went from 2.9 to 1.5 pF (k_m near 0.80 against
+   k_a near 0.91). Each micrometre of Cc_m's side moved the tt residual by about
+   0.06 |g3,off|, at a cost of 0.1 to 0.15 dB of gain and 0.1 dB of NF. A larger
+   Cc_a (14 pF) trimmed as well but raised the pin capacitance until S11 reached
+   -5.3 dB at 2.4 GHz, so the trim is taken on the main side.
+
+1.9 Output level regulated
+   The bleeder's gate is driven by a small OTA that holds out at vb_out, a
+   fraction of the headroom above the mid replica. Out at ss_hot was best near
+   0.95 V: at 0.82 V the improvement fell by 3 dB (M2 near triode), at 1.15 V at tt
+   by 10 dB (bleeder near triode). The bleeder was widened from 240 to 420 um so
+   that it can supply 8.5 mA at ss_hot. Wider M2 and bleeder (480 um each) gave
+   1.5 dB more improvement at ss_hot but lost 0.4 dB of gain at 2.4 GHz to the
+   drain capacitance at out, and were not taken.
+
+1.10 The regulator was pulled off by the sensor
+   In the whole stage, the old sensor slices took their bleeder gates from
+   vb_bleed, which was now the regulator's output, and held out at 0.22 V. The
+   sensor's slices have no bleeder now, because the bleeder sits at out, where
+   the slices' drains are held.
 
 2. Bias and DAC
 ===============
