@@ -3,7 +3,6 @@
 # =============================================================================
 
 PYTHON  ?= python3
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER  ?= tt
 RUNS    := build/run
 
@@ -20,11 +19,20 @@ all: cosim
 cosim:
 	$(MAKE) -C rtl cosim
 
-# Drawn blocks, written to build/layout (KLAYOUT_PYTHON needs the klayout module)
+# Drawn blocks, written to build/layout. The first of PYTHON_EXE, the EDA
+# python and python3 that imports klayout draws them.
+ifeq ($(origin KLAYOUT_PYTHON),undefined)
+KLAYOUT_PYTHON := $(shell for candidate in "$$PYTHON_EXE" /opt/eda/bin/python python3; do \
+  [ -n "$$candidate" ] && "$$candidate" -c "import klayout.db" >/dev/null 2>&1 && { echo "$$candidate"; break; }; \
+  done)
+endif
+
 layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout: no python with the klayout module (set PYTHON_EXE)" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/ds_core.py
 
 layout-png:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-png: no python with the klayout module (set PYTHON_EXE)" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/ds_core.py --png doc/img/ds_core_layout.png
 
 # -----------------------------------------------------------------------------
@@ -38,7 +46,7 @@ demo: cosim
 # Tests: measurement code, then sign-off on every configuration
 # -----------------------------------------------------------------------------
 
-test: cosim pytest signoff pending
+test: cosim layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 M1     = ("xm1",     180.0,   0.18,   36)   # mid / gate_m / vss
 M3     = ("xm3",     360.0,   0.20,   36)   # mid / gate_a / vss
 M2     = ("xm2",     300.0,   0.15,   60)   # out / gate_c / mid
-MBL    = ("xmbl",    360.0,   0.30,   45)   # out / vb_bleed / vdd, pfet
+MBL    = ("xmbl",    420.0,   0.30,   50)   # out / vb_bleed / vdd, pfet
 
 #          instance   w (um)  l (um)        cap_mim_m3_1, top plate first
 CCM    = ("xccm",     27.0,   27.0)         # gate_m / rf_in

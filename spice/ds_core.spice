@@ -11,12 +11,10 @@
 * definition holds still, adds about -0.5 |g3,main| in phase.
 xccm   gate_m rf_in   sky130_fd_pr__cap_mim_m3_1  w=27  l=27     $ 1.5 pF, divider top
 xrbm   vb_main gate_m vss sky130_fd_pr__res_high_po w=0.35 l=74  $ 80 kohm, Rb (Cc + Cgg) 160 ns
-cpccm  gate_m vss  29f                                           $ Cc_m bottom plate, estimate
 
 * ------------------------------------------------------------ aux gate feed
 xcca   gate_a rf_in   sky130_fd_pr__cap_mim_m3_1  w=66  l=66     $ 8.7 pF, k_a near 0.91
 xrba   vb_aux gate_a vss  sky130_fd_pr__res_high_po w=0.35 l=18  $ 20 kohm, Rb (Cc + Cgg) 190 ns
-cpcca  gate_a vss  175f                                          $ Cc_a bottom plate, estimate
 
 * ------------------------------------------------------------ DS pair
 * M1: 36 fingers of 5 um at 0.18 um, 11.5 mA at Vgs near 1.0 V; L 0.18 rather than
@@ -52,13 +50,6 @@ xrdc   rf_in vss vss sky130_fd_pr__res_high_po w=0.35 l=10       $ 10 kohm, pin 
 * 100 MHz and mu fell to 0.988 near 70 MHz; 3 kohm costs 0.25 dB into 200 ohm.
 xrdo   rf_out vss vss sky130_fd_pr__res_high_po w=0.35 l=2.05      $ 3 kohm
 
-* ------------------------------------------------------------ wire loads, estimate
-cwin   rf_in  vss 80f
-cwgm   gate_m vss 15f
-cwga   gate_a vss 25f
-cwmid  mid    vss 60f
-cwout  out    vss 60f
-cwfb   fb     vss 80f                                           $ Cf bottom plate
-cwro   rf_out vss 100f                                          $ Cout bottom plate
+* The block is drawn, and its extracted netlist carries the wiring.
 
 .ends ds_core

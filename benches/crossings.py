@@ -1,0 +1,70 @@
+# ==========================================================================
+# crossings.py    Shortest bench of each block at the range crossings
+# ==========================================================================
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import benchlib as bl  # noqa: E402
+
+# ss at -40 C is the locked ss_cold corner; the others lie outside the locked set
+CROSSINGS = ["ss_cold", "ff_hot_low", "ss_hot_lowrc", "ff_cold_highrc"]
+
+# block: the bench that exercises it soonest
+BENCHES = {
+    "ds_core, bias":          ["benches/ac.py"],
+    "out_reg":                ["loop"],
+    "g3_sensor, aux_dac, aux_replica": ["benches/sweep.py"],
+    "comparator, logic_io":   ["benches/cal.py"],
+}
+
+
+def loop_deck(corner):
+    """The regulator's loop deck, run stand-alone with the kit's models at the corner."""
+    os.environ["LABSWEET_CORNER"] = corner
+    text = (bl.ROOT / "benches" / "out_reg_loop.sp").read_text().splitlines()
+    body = [line for line in text[1:] if line.strip().lower() != ".end"]
+    log = bl.run_deck(f"loop_{corner}", "\n".join(body))
+    return {key: value for key, value in bl.values(log, "").items() if key in ("pm_deg", "ugf_hz", "loop_dc_db")}
+
+
+def script(path, corner, folder):
+    environment = dict(os.environ, LABSWEET_CORNER=corner, LABSWEET_RUN=str(folder))
+    result = subprocess.run([sys.executable, path], cwd=bl.ROOT, env=environment, capture_output=True, text=True)
+    if result.returncode != 0:
+        return {"failed": result.stderr.strip().splitlines()[-1] if result.stderr.strip() else "exit 1"}
+    return bl.values(result.stdout, "")
+
+
+def run():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corners", default=",".join(CROSSINGS))
+    parser.add_argument("--out", default="doc/records/crossings.txt")
+    args = parser.parse_args()
+    lines = ["# crossings.py, schematic, stand-alone benches at the crossings of the specification's ranges",
+             "# corner: process, resistors and capacitors, supply, temperature"]
+    for corner in args.corners.split(","):
+        process, res, _, vdd, temp = bl.CORNERS[corner]
+        lines.append(f"\n## {corner}: {process}, {res} R and C, {vdd} V, {temp} C")
+        for block, benches in BENCHES.items():
+            for bench in benches:
+                folder = bl.ROOT / "build" / "crossings" / corner / Path(bench).stem
+                folder.mkdir(parents=True, exist_ok=True)
+                os.environ["LABSWEET_RUN"] = str(folder)
+                try:
+                    found = loop_deck(corner) if bench == "loop" else script(bench, corner, folder)
+                except bl.BenchError as exc:
+                    found = {"failed": str(exc)}
+                text = ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
+                                 for key, value in found.items())
+                lines.append(f"{block:34s} {Path(bench).stem:8s} {text}")
+                print(lines[-1], flush=True)
+    Path(args.out).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    bl.main(run)
