@@ -65,12 +65,13 @@ pending:
 # Recorded runs, too long for CI (results in doc/records)
 # -----------------------------------------------------------------------------
 
-records: cosim
+records: cosim layout
 	mkdir -p doc/records
 	{ echo "# cal.py --with-enable at $(CORNER), schematic: cal_start rises with enable, then pulses again"; \
 	  LABSWEET_RUN=$(RUNS)/cal_enable_$(CORNER) $(PYTHON) benches/cal.py --with-enable; } \
 	  > doc/records/cal_enable_$(CORNER).txt
-	LABSWEET_RUN=$(RUNS)/im3_paths_$(CORNER) $(PYTHON) benches/im3_paths.py --out doc/records
+	signoff extract signoff/ds_core.toml ds_core
+	LABSWEET_EXTRACTED=1 LABSWEET_RUN=$(RUNS)/im3_paths_$(CORNER) $(PYTHON) benches/im3_paths.py --out doc/records
 
 clean:
 	rm -rf build

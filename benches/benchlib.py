@@ -65,8 +65,14 @@ def header_lines():
               f".include {PDK}/rescap/res_{rescap}__cap_{rescap}.spice",
               f".include {PDK}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
               f".temp {temp}", f".param vdd={vdd}"]
-    lines += [f".include {SPICE / (block + '.spice')}" for block in BLOCKS
-              if (SPICE / (block + ".spice")).exists()]
+    # Stand-alone records may take a drawn block's extracted netlist (signoff extract)
+    extracted = ROOT / "build" / "extracted"
+    for block in BLOCKS:
+        drawn = extracted / f"{block}.spice"
+        if os.environ.get("LABSWEET_EXTRACTED") and drawn.exists():
+            lines.append(f".include {drawn}")
+        elif (SPICE / (block + ".spice")).exists():
+            lines.append(f".include {SPICE / (block + '.spice')}")
     return lines
 
 

@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import argparse
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -138,9 +139,10 @@ def run():
     path = out / f"im3_paths_{corner}.txt"
     revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=bl.ROOT, capture_output=True,
                               text=True).stdout.strip() or "unknown"
-    lines = [f"# im3_paths.py at {corner}, revision {revision}, schematic: core, bias, regulator, DAC and",
-             "# replica at static codes,
-             f"# -25 dBm per tone from 50 ohm into 200 ohm || 150 fF. DC g3 at equal gate offsets, out held.",
+    view = "ds_core extracted, the rest schematic" if os.environ.get("LABSWEET_EXTRACTED") else "schematic"
+    lines = [f"# im3_paths.py at {corner}, revision {revision}, {view}: core, bias, regulator, DAC and",
+             "# replica at static codes, -25 dBm per tone from 50 ohm into 200 ohm || 150 fF.",
+             "# DC g3 at equal gate offsets, out held.",
              f"# DC crossing at code {crossings[0]:.2f}" if crossings else "# no DC crossing within the codes run",
              "#",
              "# IM3 (worse product, dBc) against code; the last row is M3 off"]

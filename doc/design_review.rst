@@ -83,3 +83,77 @@ C8   Comparator pfet inputs at 0.25 V lack        minor    Far plates at 0 V or 
 
 The changed-plan review also estimated about 8.5 CPU minutes a corner for the
 calibration transient. It was run: see the bench times in the README.
+
+4. Findings on the first cut
+============================
+
+The first cut was reviewed at its netlists, benches and records, with its
+sign-off run repeated and the residual's diagnostic runs made at tt. The findings
+are listed in the table below.
+
+==== ============================================ ======== ================================================ ===================================================== ==========================
+id   failing case                                 severity fix                                              test or run                                           status
+==== ============================================ ======== ================================================ ===================================================== ==========================
+F1   The DC crossing is 3.7 dB from the 2 GHz     critical Bleeder moved to out so that M2 carries the      ``make records`` (im3_paths.py at tt, ss_hot,         see the results table;
+     null; residual -1.4 in phase and 1.3 in               whole current; DC g3 at equal gate offsets with  ss_cold: IM3 against code at 0.3, 1 and 2 GHz, DC    ss_hot pending
+     quadrature                                            the divider trim k_a / k_m = 1.14; output level  crossing marked, input held, output loaded, 0.5 pF
+                                                           regulated                                        more at mid); row im3_improvement
+F2   A d_cosim library that fails to load         critical run_deck fails on every load message; benches    tests/test_benchlib.py (missing d_cosim library,      passes
+     leaves a bench printing a figure                      that use the sequencer check the library first   missing model, missing code model, missing include)
+F3   The printed pin power exceeds the            major    Delivered power from the pin voltage and the     tests/test_twotone.py (hand-worked mismatched loads   passes; im3 prints
+     available power                                       source current, beside the available power       in both tone orders, reversed current, NaN input)     both
+F4   The sequencer's reset is released            minor    Asynchronous assertion, release through two      logic testbench (enable released at ten clock         passes
+     asynchronously                                        flops                                            phases, down to 1 ps from an edge); reset test
+F5   Wire loads drawn as MIM capacitors;          minor    Plain capacitors at the MIM's tt value; the      reading the netlists; every bench runs under          first half done; benches
+     benches built as strings                              benches as plain decks are not done yet          ``signoff run``                                       as decks open
+==== ============================================ ======== ================================================ ===================================================== ==========================
+
+5. Findings on the revised plan
+===============================
+
+The revised plan was reviewed again by one reviewer working cases by hand from
+the kit's model constants. The findings are listed in the table below.
+
+==== ============================================ ======== ================================================ ===================================================== ==========================
+id   failing case                                 severity fix                                              test or run                                           status
+==== ============================================ ======== ================================================ ===================================================== ==========================
+G1   Integration cannot bring the decision        critical Floor stated; d held where its fifth-order       own row sensor_noise, estimate from .noise with its   see the results table
+     noise to 0.15 LSB (floor near 1.1 LSB)                shift fits; the silicon spread is a listed risk  thermal and flicker parts
+G2   A phase budget on mid allows five times      critical The budget is the sensitivity itself: 0.5 pF     im3_paths.py run mid_plus at tt                       met at tt, see 6
+     the quadrature budget                                 more at mid moves the residual by 0.1 or less
+G3   Gain target, power and 1.62 V headroom do    major    RL and the bleeder sized from ss_hot headroom;   ac and noise at ss_hot (rows gain, s11, nf)           gain, s11 and nf at
+     not fit together                                      the output level is now regulated                                                                      ss_hot pending
+G4   The residual budget gives 11 dB and leaves   major    Residual and code step budgeted together         row im3_improvement at every corner; crossing code    see the results table
+     out the code step                                                                                      printed by the sweep bench
+G5   The mismatch budget leaves out the replica   major    Core-side and sensor replicas each six copies    row sensor_mismatch (20 samples)                      see the results table
+     path                                                  of M3 (432 um2) at six times the DAC current
+==== ============================================ ======== ================================================ ===================================================== ==========================
+
+6. Findings on the changed core
+===============================
+
+The change of the core (bleeder at out under a level regulator, divider trim at
+equal gate offsets) was reviewed by one reviewer who had only the specification
+and the changed plan, and who ran small decks of the kit's devices at the four
+corners. The findings are listed in the table below.
+
+==== ============================================ ======== ================================================ ===================================================== ==========================
+id   failing case                                 severity fix                                              test or run                                           status
+==== ============================================ ======== ================================================ ===================================================== ==========================
+H1   The fixed trim cannot follow the output-     critical None within this topology and power found; the   row im3_improvement at ss_hot; ``make records``       pending with its best
+     swing term, which doubles at ss_hot (the              bleeder's knee and M2 share 1.2 V there. Wider   at ss_hot                                             figure and three
+     bleeder sits 0.28 V above its knee), so the           M2 and bleeder gained 1.5 dB and cost 0.4 dB of                                                        attempts
+     improvement is near 8 dB there                        gain at 2.4 GHz
+H2   NF fails at every corner; k_m = 0.80 pays    critical Not taken: building the trim into the DC         noise bench at every corner (row nf)                  pending with its best
+     for the trim (reviewer: k_m 0.96 and a DC             definition would need an offset ratio other                                                            figure
+     definition at unequal offsets give 5.4 dB)            than the two the plan allows; NF stays pending
+H3   Gain 5.4 dB and S11 -5.3 dB at ss_hot        critical As H2; the extracted core reads 0.3 to 0.6 dB    ac bench on the extracted core at every corner        pending at ss_hot
+                                                           more gain than the estimated wire loads gave
+H4   The regulator runs out of range at ss_cold   major    Longer, wider input pair at 12 uA: out within    loop bench prints out and vb_out at every corner;     met (5 mV at ss_cold)
+     (out 66 mV under vb_out, tail in triode)              5 mV of vb_out at ss_cold, 30 mV at ss_hot       row regulator_phase_margin
+H5   The output level settles in 2.3 to 3.8 us,   minor    12 uA tail slews the 4 pF at 3 V/us: out within  enable transient at four corners (0.86 to 1.75 us)    met; the pins table
+     longer than a calibration                             2 mV in 1.75 us at ss_cold                                                                             gives 2 us
+H6   Residuals on two scales                      minor    Records give the improvement from the IM3        ``make records`` output                               done
+                                                           phasors directly, and the residual parts in
+                                                           units of the fitted line's aux-off g3
+==== ============================================ ======== ================================================ ===================================================== ==========================
