@@ -30,10 +30,12 @@ endif
 layout:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout: no python with the klayout module (set PYTHON_EXE)" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/ds_core.py
+	$(KLAYOUT_PYTHON) layout/g3_sensor.py
 
 layout-png:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-png: no python with the klayout module (set PYTHON_EXE)" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/ds_core.py --png doc/img/ds_core_layout.png
+	$(KLAYOUT_PYTHON) layout/g3_sensor.py --png doc/img/g3_sensor_layout.png
 
 # -----------------------------------------------------------------------------
 # Main job: calibrate the whole stage at one corner, then measure IM3

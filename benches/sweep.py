@@ -14,26 +14,32 @@ import benchlib as bl  # noqa: E402
 CODES = range(64)
 STEP = 0.004          # gate perturbation step, V at the pin
 SPAN = 0.024          # +/- span of the g3 fit
-SENSE_RESISTANCE = 10e3     # Rs of g3_sensor
 SENSE_CAPACITANCE = 1.0e-12 # comparator sampling capacitors and wiring on the sense node
-NOISE_BANDWIDTH = 1 / (2 * np.pi * SENSE_RESISTANCE * SENSE_CAPACITANCE)
+STATE_TIMES = np.array([4, 8, 12, 16]) * 20e-9   # ends of the four ladder states of a bit
+STATE_WEIGHTS = np.array([-1, 1, 2, -2])         # (B - A) - 2 (D - C)
 STATES = {"m2": (1, 0), "p2": (1, 1), "m1": (0, 0), "p1": (0, 1)}   # (amp, dir)
 CONTROLS = (["en", "en_b", "sen", "sen_b", "trial", "trial_b", "amp", "amp_b", "dir", "dir_b", "az", "az_b",
              "laz", "laz_b"]
             + [f"code{b}" for b in range(6)] + [f"code{b}_b" for b in range(6)])
 
 
-def deck(vdd, km, ka, sensor=True, codes=CODES):
+def netlist(vdd, km, ka):
+    """The DC fixture with the bench's holding sources and logic levels."""
     lines = [f".include $ROOT/benches/fixture_dc.spice",
              f"vdd vdd 0 {vdd}", f"vddc vddc 0 {vdd}", "iref vdd iref 20u",
              "rin rf_in 0 50", "rout rf_out 0 200", "vpert vpert 0 dc 0 ac 1", "rsense xfix_sense_free sense 1e9", "vsense xfix_sense_free 0 0",
-             "rhold xfix.xcore.out hold 1e9", "vhold hold 0 0",
+             "rhold xfix.out hold 1e9", "vhold hold 0 0",
              "rsinkm xfix.xsens.xdm.hold sinkm 1e9", "vsinkm sinkm 0 0",
              "rsinka xfix.xsens.xda.hold sinka 1e9", "vsinka sinka 0 0"]
     lines += bl.logic_sources(vdd, CONTROLS)
     lines.append("xfix vdd vddc 0 rf_in rf_out iref vpert sense en en_b sen sen_b "
                  + " ".join(f"code{b}" for b in range(6)) + " " + " ".join(f"code{b}_b" for b in range(6))
                  + f" trial trial_b amp amp_b dir dir_b az az_b laz laz_b vmid dc_fixture km={km} ka={ka}")
+    return lines
+
+
+def settle(vdd):
+    """Control lines that set the levels and hold what a calibration samples."""
     control = [".control", "set num_threads=1", "set numdgt=12", "option reltol=1e-5 abstol=1e-13 vntol=1e-8 itl1=300 itl2=300 rshunt=1e12"]
     for net, level in (("en", 1), ("en_b", 0), ("trial", 0), ("trial_b", 1), ("az", 1), ("az_b", 0),
                        ("amp", 1), ("amp_b", 0), ("dir", 0), ("dir_b", 1)):
@@ -41,51 +47,63 @@ def deck(vdd, km, ka, sensor=True, codes=CODES):
     # The output is held at its quiescent voltage, so the g3 is that of the current
     # into the output node and leaves out the drop across RL.
     control += bl.set_code(32, vdd) + [bl.set_logic("sen", 0, vdd), bl.set_logic("sen_b", 1, vdd), "op",
-                                      "let vq = v(xfix.xcore.out)", "print vq", "alter vhold dc = vq",
+                                      "let vq = v(xfix.out)", "print vq", "alter vhold dc = vq",
                                       "alter rhold = 1e-3", "destroy all"]
-    # The sense node is held where the copier puts it when it samples, which is where
-    # the node sits during a decision.
-    control += [bl.set_logic("sen", 1, vdd), bl.set_logic("sen_b", 0, vdd), "op",
-                "let vs = v(sense)", "print vs", "alter vsense dc = vs", "alter rsense = 1e-3", "destroy all"]
     # A DC analysis cannot hold a sampled gate, so the ladder sinks are sampled in one
     # operating point with ladder_az high, then held at that voltage by the bench.
     control += [bl.set_logic("sen", 1, vdd), bl.set_logic("sen_b", 0, vdd),
                 bl.set_logic("laz", 1, vdd), bl.set_logic("laz_b", 0, vdd), "op",
                 "let hm = v(xfix.xsens.xdm.hold)", "let ha = v(xfix.xsens.xda.hold)", "print hm ha",
-                "alter vsinkm dc = hm", "alter vsinka dc = ha",
+                "alter vsinkm dc = hm", "alter vsinka dc = ha", "alter rsinkm = 1e-3", "alter rsinka = 1e-3",
                 bl.set_logic("laz", 0, vdd), bl.set_logic("laz_b", 1, vdd), "destroy all"]
+    # The sense node is held where the copier puts it when it samples, with the ladder
+    # centers closed and the ladders at -2d, as in the first cycles of every bit.
+    control += ["op", "let vs = v(sense)", "print vs", "alter vsense dc = vs", "alter rsense = 1e-3",
+                "destroy all"]
+    return control
+
+
+def core_sweep(vdd, code, tag):
+    """The core's current against the gate step at a code, written to core_TAG.txt.
+    The sensor is off and its sinks stay held; with the copiers as diodes the DC
+    sweeps needed gmin stepping at every point at ff_cold."""
+    control = bl.set_code(code, vdd) + [bl.set_logic("sen", 0, vdd), bl.set_logic("sen_b", 1, vdd)]
+    # The output is held at its quiescent voltage at this code.
+    control += ["alter rhold = 1e9", "op", f"let vq{tag} = v(xfix.out)", f"alter vhold dc = vq{tag}",
+                "alter rhold = 1e-3", "destroy all"]
+    return control + [f"dc vpert {-SPAN} {SPAN} {STEP}", "let icore = -i(vhold)",
+                      f"wrdata core_{tag}.txt icore", "destroy all"]
+
+
+def sensor_states(vdd, code, tag):
+    """The sense current in the four ladder states at a code, printed as sensor_STATE_TAG."""
+    control = bl.set_code(code, vdd) + [bl.set_logic("sen", 1, vdd), bl.set_logic("sen_b", 0, vdd)]
+    for state, (amp, direction) in STATES.items():
+        control += [bl.set_logic("amp", amp, vdd), bl.set_logic("amp_b", 1 - amp, vdd),
+                    bl.set_logic("dir", direction, vdd), bl.set_logic("dir_b", 1 - direction, vdd),
+                    "op", f"let sensor_{state}_{tag} = i(vsense)", f"print sensor_{state}_{tag}",
+                    f"let aux_v{tag}_{state} = v(xfix.iaux_core)", f"print aux_v{tag}_{state}", "destroy all"]
+    return control
+
+
+def deck(vdd, km, ka, sensor=True, codes=CODES):
+    control = settle(vdd)
     for code in codes:
-        control += bl.set_code(code, vdd)
-        # The core is measured with the sensor off and the ladders held as in a
-        # calibration, where the sampled sinks leave no current in the centers. With
-        # the copiers as diodes the DC sweeps needed gmin stepping at every point at
-        # ff_cold.
-        control += [bl.set_logic("sen", 0, vdd), bl.set_logic("sen_b", 1, vdd),
-                    bl.set_logic("laz", 0, vdd), bl.set_logic("laz_b", 1, vdd),
-                    "alter rsinkm = 1e-3", "alter rsinka = 1e-3"]
-        control += [f"dc vpert {-SPAN} {SPAN} {STEP}", "let icore = -i(vhold)",
-                    f"wrdata core_{code}.txt icore", "destroy all"]
-        if not sensor:
-            continue
-        control += [bl.set_logic("sen", 1, vdd), bl.set_logic("sen_b", 0, vdd),
-                    bl.set_logic("laz", 0, vdd), bl.set_logic("laz_b", 1, vdd),
-                    "alter rsinkm = 1e-3", "alter rsinka = 1e-3"]
-        for state, (amp, direction) in STATES.items():
-            control += [bl.set_logic("amp", amp, vdd), bl.set_logic("amp_b", 1 - amp, vdd),
-                        bl.set_logic("dir", direction, vdd), bl.set_logic("dir_b", 1 - direction, vdd),
-                        "op", f"let sensor_{state}_{code} = i(vsense)", f"print sensor_{state}_{code}",
-                        f"let aux_v{code}_{state} = v(xfix.iaux_core)", f"print aux_v{code}_{state}", "destroy all"]
+        control += core_sweep(vdd, code, code)
+        if sensor:
+            control += sensor_states(vdd, code, code)
     control += [".endc"]
-    return "\n".join(lines + control)
+    return "\n".join(netlist(vdd, km, ka) + control)
 
 
 def gain_weights(vdd):
     """k_m and k_a of the core at 1 GHz, from the same netlist."""
     lines = [f"vdd vdd 0 {vdd}", "iref vdd iref 20u", "vsrc src 0 dc 0 ac 1", "rsrc src rf_in 50",
              "rload rf_out 0 200", "cload rf_out 0 150f",
-             "xbias vdd 0 iref vdd 0 0 vdd vb_main vb_casc vb_bleed vp_unit vn_unit vp_dac icomp vmid bias",
-             "iaux vdd iauxn 80u", "xrep 0 iauxn vb_aux aux_replica",
-             "xcore vdd 0 rf_in rf_out vb_main vb_casc vb_bleed vb_aux ds_core",
+             "xbias vdd 0 iref vdd 0 0 vdd vb_main vb_casc vb_out vp_unit vn_unit vp_dac icomp vmid bias",
+             "xreg vdd 0 out vb_out vn_unit vdd vb_bleed out_reg",
+             "iaux vdd iauxn 480u", "xrep 0 iauxn vb_aux aux_replica",
+             "xcore vdd 0 rf_in rf_out vb_main vb_casc vb_aux vb_bleed out ds_core",
              ".control", "set num_threads=1", "ac lin 1 1e9 1e9",
              "let kmv = mag(v(xcore.gate_m)/v(rf_in))", "let kav = mag(v(xcore.gate_a)/v(rf_in))",
              "echo \"gain km = $&kmv\"", "echo \"gain ka = $&kav\"", ".endc"]
@@ -93,36 +111,63 @@ def gain_weights(vdd):
     return found["km"], found["ka"]
 
 
+def read_raw(path):
+    """Every vector of an ngspice ASCII raw file, by name."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + index].split()[1] for index in range(count)]
+        numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
+        table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    except (StopIteration, ValueError, IndexError) as exc:
+        raise bl.BenchError(f"{path} is not a complete ASCII raw file") from exc
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
 def noise_estimate(vdd, km, ka, code, lsb_current):
-    """Decision noise in LSB rms, an estimate from .noise: ngspice's transient is
-    noiseless, so the short-circuit noise current of the sense node is filtered by
-    the sense node's own pole and by the decision's sampling pattern, which takes
-    (B - A) - 2 (D - C) from samples 4 cycles apart and so rejects flicker noise."""
-    lines = deck(vdd, km, ka, sensor=False).split(".control")[0].splitlines()
-    lines += ["hsense nout 0 vsense 1", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames"]
+    """Decision noise in LSB rms with its thermal and flicker parts, and the sense
+    node's resistance: an estimate from .noise, since ngspice's transient is
+    noiseless. The sense node carries the comparator's capacitors and the copier
+    holds its sampled gate, as during a decision. The node's voltage noise is
+    weighted by the decision's sampling pattern, (B - A) - 2 (D - C) from samples
+    4 cycles apart, which rejects noise slower than a bit."""
+    lines = netlist(vdd, km, ka)
+    lines += ["rcopier xfix.xsens.cg copier 1e9", "vcopier copier 0 0",
+              f"cload sense 0 {SENSE_CAPACITANCE}", "itest 0 sense dc 0 ac 0",
+              ".control", "set num_threads=1", "option rshunt=1e12 itl1=300"]
     for net, level in (("en", 1), ("en_b", 0), ("trial", 0), ("trial_b", 1), ("az", 1), ("az_b", 0),
-                       ("amp", 0), ("amp_b", 1), ("dir", 1), ("dir_b", 0), ("sen", 1), ("sen_b", 0),
+                       ("amp", 1), ("amp_b", 0), ("dir", 0), ("dir_b", 1), ("sen", 1), ("sen_b", 0),
                        ("laz", 1), ("laz_b", 0)):
         lines.append(bl.set_logic(net, level, vdd))
     lines += bl.set_code(code, vdd)
-    lines += ["op", "let vs = v(sense)", "alter vsense dc = vs", "alter rsense = 1e-3", "destroy all"]
     lines += ["op", "let hm = v(xfix.xsens.xdm.hold)", "let ha = v(xfix.xsens.xda.hold)",
               "alter vsinkm dc = hm", "alter vsinka dc = ha", "alter rsinkm = 1e-3", "alter rsinka = 1e-3",
-              bl.set_logic("laz", 0, vdd), bl.set_logic("laz_b", 1, vdd),
-              f"noise v(nout) vpert dec 20 1e5 {20 * NOISE_BANDWIDTH}", "setplot noise1",
-              "wrdata sense_noise.txt onoise_spectrum", ".endc"]
-    bl.run_deck("sense_noise", "\n".join(lines))
-    data = np.loadtxt(bl.workdir() / "sense_noise.txt", skiprows=1)
-    frequency, density = data[:, 0], data[:, 1]
-    tau = SENSE_RESISTANCE * SENSE_CAPACITANCE
-    times = np.array([4, 8, 12, 16]) * 20e-9
-    weights = np.array([-1, 1, 2, -2])
-    pattern = np.abs(np.exp(-2j * np.pi * np.outer(frequency, times)) @ weights) ** 2
-    filtered = density ** 2 * pattern / (1 + (2 * np.pi * frequency * tau) ** 2)
+              bl.set_logic("laz", 0, vdd), bl.set_logic("laz_b", 1, vdd), "destroy all"]
+    lines += ["op", "let gate = v(xfix.xsens.cg)", "alter vcopier dc = gate", "alter rcopier = 1e-3",
+              bl.set_logic("az", 0, vdd), bl.set_logic("az_b", 1, vdd), "destroy all"]
+    lines += ["alter @vpert[acmag] = 0", "alter @itest[acmag] = 1", "ac lin 1 1e4 1e4",
+              "let zsense = mag(v(sense))", "print zsense", "destroy all",
+              "alter @itest[acmag] = 0", "alter @vpert[acmag] = 1",
+              "noise v(sense) vpert dec 10 1e5 1e10 1", "setplot noise1", "set filetype=ascii",
+              "write sense_noise.raw", ".endc"]
+    log = bl.run_deck("sense_noise", "\n".join(lines))
+    found = bl.values(log, "")
+    if "zsense" not in found:
+        raise bl.BenchError("sense node impedance was not measured")
+    vectors = read_raw(bl.workdir() / "sense_noise.raw")
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise bl.BenchError("sense_noise.raw holds no noise spectrum")
+    frequency = vectors["frequency"]
+    total = vectors["onoise_spectrum"] ** 2
+    flicker = sum(values ** 2 for name, values in vectors.items() if name.endswith("1overf"))
+    pattern = np.abs(np.exp(-2j * np.pi * np.outer(frequency, STATE_TIMES)) @ STATE_WEIGHTS) ** 2
     integrate = getattr(np, "trapezoid", None) or np.trapz
-    variance = integrate(filtered, frequency)
-    return np.sqrt(variance) / lsb_current
+    lsb_volts = lsb_current * found["zsense"]
+    parts = [np.sqrt(integrate(density * pattern, frequency)) / lsb_volts
+             for density in (total, total - flicker, flicker)]
+    return parts + [found["zsense"], lsb_volts]
 
 
 def crossing(codes, quantity):
@@ -158,7 +203,10 @@ def sweep_codes(vdd, km, ka, codes, tag):
 
 def run():
     name, vdd, temp = bl.corner()
-    km, ka = gain_weights(vdd)
+    # The core's DC g3 is defined at equal gate offsets; the RF weights only show
+    # the divider trim k_a / k_m.
+    km_rf, ka_rf = gain_weights(vdd)
+    km = ka = 1.0
     directory = bl.workdir()
     sample = bool(os.environ.get("SIGNOFF_SEED"))
 
@@ -188,8 +236,8 @@ def run():
     if not sample:
         bl.figure("g3_falls", int(np.sum(np.diff(g3) < 0)), "{:d}")
         bl.figure("g3_crossings", len(core_points), "{:d}")
-        bl.figure("k_main", km)
-        bl.figure("k_aux", ka)
+        bl.figure("k_main", km_rf)
+        bl.figure("k_aux", ka_rf)
         bl.figure("g3_code0_ma_v3", g3[0] * 1e3)
         bl.figure("g3_code63_ma_v3", g3[-1] * 1e3)
     if core_points:
@@ -227,7 +275,12 @@ def run():
     slope = np.median(np.abs(np.diff(decision)))
     bl.figure("sensor_lsb_na", slope * 1e9)
     near = int(round(core_points[0])) if core_points else 32
-    bl.figure("noise_lsb_estimate", noise_estimate(vdd, km, ka, min(63, max(0, near)), slope))
+    total, thermal, flicker, resistance, lsb_volts = noise_estimate(vdd, km, ka, min(63, max(0, near)), slope)
+    bl.figure("sense_kohm", resistance * 1e-3)
+    bl.figure("sense_lsb_mv", lsb_volts * 1e3)
+    bl.figure("noise_lsb_estimate", total)
+    bl.figure("noise_thermal_lsb", thermal)
+    bl.figure("noise_flicker_lsb", flicker)
 
 
 if __name__ == "__main__":
