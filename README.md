@@ -12,52 +12,60 @@ kit's devices.
 
 ```
  rf_in ──┬─ Cc_m ── M1 (main) ──┬── M2 (cascode) ── out ──┬─ Cout ── rf_out ── 200 ohm ∥ 150 fF
-         │   Rb_m               │   bleeder               ├─ RL ── vdd
-         ├─ Cc_a ── M3 (aux) ───┘                         │
+         │   Rb_m               │                         ├─ RL ── vdd
+         ├─ Cc_a ── M3 (aux) ───┘                         ├─ bleeder ── vdd
          │   Rb_a                                         │
          └────────────────────── Rf ── Cf ────────────────┘
- iref ── bias ─────> vb_main, vb_casc, vb_bleed, unit currents
+ out ── out_reg (OTA) ──> bleeder gate, holds out at vb_out
+ iref ── bias ─────> vb_main, vb_casc, vb_out, unit currents
  code ── aux_dac ──┬─ aux_replica ──> vb_aux (core)
-                   └─ g3_sensor: own M3 replica, two ladders, 8 core slices 1:3:3:1
+                   └─ g3_sensor: own M3 replica, two ladders, 8 core slices 1:3:3:1, drains held at the output level
  g3_sensor ── sense ── comparator ── decision
  clk, enable, cal_start, decision ── labsweet_cal (d_cosim) ── logic_io ──> switches, code[5:0], cal_done
 ```
 
+The cascode M2 carries the whole pair current, and the bleeder that relieves RL sits
+at the output under a small regulator. The core's DC g3 is defined at equal gate
+offsets with the output held, and the capacitive dividers drive the auxiliary gate
+1.14 times harder than the main gate at RF, which trims the output-swing term of the
+2 GHz residual. `doc/design.rst` describes the design, `doc/design_notes.rst` the
+attempts and their figures, and `doc/design_review.rst` the review findings.
+
 ## 1. Results
 
-The figures below come from one sign-off run of `signoff/labsweet.toml` (the benches in
-`benches/`) on the schematic with estimated wire loads, at the four corners of the locked
-limits: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and
-ff_cold (ff, 1.98 V, -40 C). No figure is extracted yet, because the layouts are not drawn.
-Unmet rows are listed with their reasons in `signoff/pending`.
+The figures below come from `signoff sim` runs of single benches of `signoff/labsweet.toml`
+(ds_core and g3_sensor extracted, the rest schematic) and from the recorded runs, as named
+in the last column. The whole sign-off run is `make test`.
 
-| figure | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| voltage gain, pin to load, 0.3 to 2.4 GHz (dB) | >= 6 | 6.38 | 5.74 | 6.96 | 7.21 |
-| S11, 0.3 to 2.4 GHz (dB) | <= -7 | -8.33 | -6.01 | -7.75 | -11.29 |
-| NF, source at 290 K (dB) | <= 5.5 | 6.11 | 6.99 | 5.08 | 4.94 |
-| least mu, 10 MHz to 20 GHz | >= 1 | 1.02 | 1.02 | 1.02 | 1.02 |
-| IM3 after calibration, 2.0/2.1 GHz, -25 dBm per tone (dBc) | <= -40, -45 at tt | -62.27 | -52.71 | -57.16 | -62.69 |
-| IM3 improvement over the auxiliary device off (dB) | >= 10 | 3.82 | -0.80 | 4.45 | 3.62 |
-| tone gain after calibration by the whole stage (dB) | >= 6 | 6.65 | 5.84 | 7.26 | 7.40 |
-| calibrated code against the core's DC g3 crossing (LSB) | <= 1 | 0.53 | 33.80 | 6.15 | 0.98 |
-| cycles from cal_start to cal_done | <= 128 | 118 | 118 | 118 | 118 |
-| code steps over which the composite g3 falls | 0 | 0 | 0 | 0 | 0 |
-| composite g3 zero crossings, codes 0 to 63 | 1 | 1 | 1 | 1 | 1 |
-| decision noise per SAR decision, estimate (LSB rms) | <= 0.15 (own) | 17.94 | 10.30 | 13.56 | 23.63 |
-| supply power, calibration idle (mW) | <= 25, tt | 23.57 | - | - | - |
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|---|
+| voltage gain, pin to load, 0.3 to 2.4 GHz (dB) | >= 6 | 6.68 | - | - | - | ac, extracted core |
+| S11, 0.3 to 2.4 GHz (dB) | <= -7 | -8.71 | - | - | - | ac, extracted core |
+| core gain on its own bench (dB) | >= 5.7 (own) | 6.79 | 6.07 | 7.51 | 7.55 | ds_core.toml, extracted |
+| IM3 improvement at the DC crossing, 2.0/2.1 GHz (dB) | >= 10 | 13.7 | 8.2 | 15.7 | - | im3_paths records, extracted core |
+| code steps over which the composite g3 falls | 0 | 0 | 0 | 0 | 0 | sweep, stand-alone |
+| composite g3 zero crossings, codes 0 to 63 | 1 | 1 | 1 | 1 | 1 | sweep, stand-alone |
+| sensor code from DC sweeps against the core's crossing (LSB) | <= 0.5 (own) | 0.87 | 1.11 | 0.81 | 1.76 | sweep, stand-alone |
+| calibrated code against the core's crossing (LSB) | <= 1 | 22.4 | - | - | - | cal, extracted blocks |
+| cycles from cal_start to cal_done | <= 128 | 118 | - | - | - | cal |
+| regulator phase margin (deg) | >= 45 (own) | 64.0 | 70.4 | 64.1 | 64.9 | loop |
+| supply power, calibration idle (mW) | <= 25, tt | 22.11 | - | - | - | power, extracted blocks |
 
-In the 20 fixed-seed mismatch samples at tt, 19 samples were outside the 2 LSB of row
-sensor_mismatch (1.65 to 23.6 LSB; where the sensor did not cross within the codes swept, the
-figure is a lower bound). The recorded IM3-against-code runs put the IM3 minimum above code 63
-at tt and ss_cold, while the DC crossings lie at codes 24.5 and 40.9.
-The logic testbench (10049 checks) and the Icarus reset test pass with no failure and no
-unknown output. The plots below are made by `doc/plots.py` from the same sign-off run and from
-the recorded IM3-against-code runs (`make records`); both are schematic.
+The DS core and the g3 sensor are drawn (`layout/`), pass DRC and LVS in their own
+configurations (`signoff/ds_core.toml`, `signoff/g3_sensor.toml`), and every bench of
+`signoff/labsweet.toml` simulates their extracted netlists. The other blocks are
+schematic. Unmet rows are listed with their reasons in `signoff/pending`.
 
-![composite g3 and sensor decision against code](doc/img/g3_code.png)
+The recorded residual runs (`make records`, `doc/records/im3_paths_*.txt`, extracted
+core) give the IM3 improvement at the core's DC crossing at 2.0/2.1 GHz as 13.7 dB at
+tt, 8.2 dB at ss_hot and 15.7 dB at ss_cold, with the quadrature part of the residual
+under 0.07 of the auxiliary-off g3 and 0.5 pF more at mid moving it by 0.06.
 
 ![IM3 against code](doc/img/im3_code.png)
+
+![DS core layout](doc/img/ds_core_layout.png)
+
+![g3 sensor layout](doc/img/g3_sensor_layout.png)
 
 ## 2. Pins
 
@@ -75,13 +83,15 @@ The pins of the top cell `labsweet` are listed below.
 | code[5:0] | output | auxiliary bias code, 32 after reset |
 | cal_done | output | high while the code is the result of a finished calibration, 118 clock cycles after the cal_start edge |
 
-The bias needs about 1 us after enable before a calibration is started.
+The bias and the output level need 2 us after enable (1.75 us at ss_cold) before a calibration
+is started. The sequencer leaves reset on the third clk edge after enable rises.
 
 ## 3. Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
-Yosys, GNU make, g++ and Python 3 with numpy, scipy, scikit-rf (used by one test
-that cross-checks the S-parameter conversions) and pytest. The sign-off tool
+Yosys, GNU make, g++, Python 3 with numpy, scipy, scikit-rf (used by one test
+that cross-checks the S-parameter conversions) and pytest, and a Python with the
+klayout module ($PYTHON_EXE) for the layout scripts. The sign-off tool
 `signoff` judges every row of the specification on the benches in `benches/`.
 Only its last line SIGNOFF PASS is a sign-off. While rows are unmet it ends
 SIGNOFF OPEN and lists them from `signoff/pending`.
@@ -106,17 +116,20 @@ installs what the tests use and runs `make test`: the measurement package's
 pytest tests, then `signoff run` on every configuration in `signoff/`, then the
 pending list.
 
-`make records CORNER=tt` runs the recorded runs that are too long for CI (the
-IM3-against-code sweep and a calibration with cal_start rising together with
-enable), whose results go to `doc/records/`.
+`make records CORNER=tt` runs the recorded runs that are too long for CI (IM3
+against code at 0.3, 1.0 and 2.0 GHz with the DC crossing marked, and the residual's
+diagnostic runs, on the extracted core; a calibration with cal_start rising together
+with enable), whose results go to `doc/records/`. `python3 benches/crossings.py` runs
+each block's shortest bench at the crossings of the specification's ranges.
 
 ## 5. Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block, and the two levels above (labsweet_analog, labsweet) |
+| layout/ | one klayout.db script for each drawn block (ds_core, g3_sensor) |
 | rtl/ | sequencer and its d_cosim wrapper, Makefile for the Verilator library |
-| benches/ | sign-off benches (Python drivers of ngspice decks), DC fixture, logic testbench scripts |
+| benches/ | sign-off benches (plain decks and Python drivers of ngspice decks), DC fixture, records, logic testbench scripts |
 | python/labsweet/ | measurement code: two-tone FFT, noise figure, S11, mu |
 | tests/ | pytest tests, logic testbenches, test inputs (cases) and planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
