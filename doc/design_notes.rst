@@ -81,6 +81,20 @@ on the design as it stood at that step; they are not the sign-off figures.
    sensor's slices have no bleeder now, because the bleeder sits at out, where
    the slices' drains are held.
 
+1.11 The regulator could not reach the bleeder drive at ss_cold
+   With a 4 uA pair of W 2 L 2 the tail sat in triode at ss_cold and out settled
+   66 mV under vb_out. An lvt pair raised its sources and made it worse (80 mV
+   low at ss_hot). A 12 uA pair of W 6 L 2 with 17 kohm degeneration holds out
+   within 5 mV at ss_cold and 30 mV at ss_hot, where the bleeder runs out of
+   drive, with 64 to 70 degrees of phase margin (``signoff sim`` of the loop
+   bench at four corners).
+
+1.12 The output level settled after the calibration had started
+   The main gate's feed (80 kohm, 160 ns) and the regulator's slew left out
+   settled 1.0 us (tt) to 1.75 us (ss_cold) after enable, by an enable transient
+   of core, bias and regulator. The benches now start the calibration 2 us after
+   enable, and the pins table asks for that wait.
+
 2. Bias and DAC
 ===============
 
@@ -141,6 +155,28 @@ on the design as it stood at that step; they are not the sign-off figures.
 3.9 The calibration kept no bit
    The sequencer's positive states gave a falling sense node for a negative g3.
    The sensor's direction inputs are crossed in the analog top.
+
+3.10 Slices re-cut from the changed core
+   A slice is now three fingers of M1, three of M3 and five of M2, with no
+   bleeder. The level replica is a slice with twelve copies of RL and a 1/12
+   bleeder whose gate is the core's own, so it follows the regulator. In DC
+   sweeps in both ladder phases (``benches/sweep.py`` stand-alone) the sensed
+   crossing lies 0.87 LSB (tt), 1.1 (ss_hot), 0.81 (ss_cold) and 1.76 (ff_cold)
+   below the core's, and the reversal alone lies within 0.4 LSB, so most of the
+   error is the fifth-order shift of the two-amplitude decision. Open.
+
+3.11 The calibration in transient keeps no bit again (open)
+   In the whole stage at tt (``signoff sim`` of the cal bench, ds_core and
+   g3_sensor extracted) the code ends at 0 against a crossing at 22.4. A saved
+   run shows why. When the sensor turns on, its ten slices (about 9.6 mA) and the
+   ladder drive's centre currents pull vb_main, so the core's current and out move
+   by 140 mV and the regulator takes 1 us to return. The level replica moves with
+   vb_main and vb_bleed, and olev swings from 1.1 to 1.5 V during the first bit.
+   The sense node, 10 kohm with 8 pF, does not settle within a state and sits at
+   1.4 to 1.62 V, at the mirror's limit, so every decision is 0. The fix needs the
+   sensor's gate references buffered from the core's (a second main replica for
+   the ladders, with its mismatch in the sigma split) and a sense node that
+   settles within a state. Not done.
 
 4. Comparator
 =============
