@@ -14,7 +14,7 @@ from labsweet import twotone, waveform  # noqa: E402
 SETTLE = 10e-9        # tones settle before the window opens
 WINDOW = 20e-9        # two periods of the 100 MHz tone spacing
 STEP = 5e-12          # time step held in the window
-OFF_TONES_AT = 2.2e-6   # after the output level has settled
+OFF_TONES_AT = 5.0e-6   # after the output level has settled
 POWER_TOLERANCE = 0.05  # dB, resampling error on the delivered power
 
 

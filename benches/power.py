@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib as bl  # noqa: E402
 import stage  # noqa: E402
 
-SETTLE = 2.5e-6
+SETTLE = 5.0e-6
 AVERAGE = 0.4e-6
 
 

@@ -86,9 +86,10 @@ def code_at_crossing(vdd):
 
 # ------------------------------------------------------------ whole stage in transient
 ENABLE_AT = 20e-9
-# The output level settles within 1.8 us of enable at every corner (regulator
-# slew after the main gate's 160 ns feed), and the sensor's level replica with it.
-CAL_AT = 2.0e-6
+# The output level settles to 2 mV within 2.2 (ff_cold) to 4.9 us (ss_cold) of
+# enable, the regulator slewing its 14 pF after the main gate's 160 ns feed. The
+# calibration starts when it is within about 10 mV, and the tones come after it.
+CAL_AT = 3.0e-6
 CAL_CYCLES_MAX = 128
 CODE_PINS = [f"code{bit}" for bit in range(6)]
 SEQUENCER = bl.ROOT / "build" / "cosim" / "labsweet_cal_cosim.so"

@@ -175,12 +175,14 @@ current and ``out`` settles near 0.93 V.
 =====================
 
 The output-level regulator is the stage's only DC feedback loop. Its dominant
-pole is the 4 pF on the bleeder's gate, and its second pole is the 0.1 pF sense
+pole is the 14 pF on the bleeder's gate (4 pF in the core, 10 pF in the
+regulator), and its second pole is the 0.1 pF sense
 filter at 16 MHz. The loop bench (``benches/out_reg_loop.sp``) breaks the loop
 at the regulator's sense input with the core loaded as in the stage. Its phase
 margin is the project's own row regulator_phase_margin (45 degrees or more).
-The unity-gain frequency stays near 1 to 1.6 MHz, far below the 20 MHz and
-100 MHz tone spacings, so the loop does not act on the difference tones.
+The unity-gain frequency stays near 1.2 to 1.8 MHz, far below the 20 MHz and
+100 MHz tone spacings. With the core's 4 pF alone it was near 4 MHz, and the
+loop's gain near 10 MHz made the stage's input conductance negative there.
 
 The comparator's offset storage is open loop (capacitors between the stages,
 reset during rst_p), so no auto-zero loop closes around its preamplifier. The RF

@@ -92,8 +92,17 @@ on the design as it stood at that step; they are not the sign-off figures.
 1.12 The output level settled after the calibration had started
    The main gate's feed (80 kohm, 160 ns) and the regulator's slew left out
    settled 1.0 us (tt) to 1.75 us (ss_cold) after enable, by an enable transient
-   of core, bias and regulator. The benches now start the calibration 2 us after
-   enable, and the pins table asks for that wait.
+   of core, bias and regulator, and later 2.7 to 4.9 us with the regulator's
+   larger capacitor (1.13). The benches start the calibration 3 us after enable
+   and the tones 5 us after it, and the pins table asks for that wait.
+
+1.13 The regulator made the input conductance negative near 10 MHz
+   In the first whole sign-off run with the regulator, mu fell to -1.03 at tt,
+   at 10 MHz, where |S11| reached 1.025. With the regulator's output frozen by
+   1 uF, mu was 1.021, so the loop's gain near 10 MHz (unity gain at 4 MHz) was
+   the cause. 10 pF more on the bleeder's gate (14 pF in all) moved the unity-gain
+   frequency to 1.2 to 1.8 MHz and gave mu 1.019 in the same S-parameter deck,
+   with a phase margin of 79 to 86 degrees.
 
 2. Bias and DAC
 ===============

@@ -13,8 +13,8 @@ xcin   outf  vss  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                $ 0.1 pF, 16
 * ------------------------------------------------------------ degenerated pair
 * out drives the diode side, so a rising out raises vb_bleed and turns the bleeder
 * down. Long regular-Vt inputs keep their sources low, so vb_bleed can reach the
-* 0.17 V that the bleeder needs at ss_cold. 12 uA slews the core's 4 pF on
-* vb_bleed at 3 V/us, so out settles within the first microsecond after enable.
+* 0.17 V that the bleeder needs at ss_cold. 12 uA slews the 14 pF on vb_bleed
+* at 0.9 V/us.
 xtail  tail  vn_unit vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=5.4 ps=5.4   $ 12 uA from the 20 uA master
 xra    sa    tail vss sky130_fd_pr__res_high_po w=0.35 l=15                                   $ 17 kohm
 xrb    sb    tail vss sky130_fd_pr__res_high_po w=0.35 l=15                                   $ 17 kohm
@@ -22,6 +22,12 @@ xma    da    outf sa  vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.
 xmb    vb_bleed vb_out sb vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpa    da    da   vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpb    vb_bleed da vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* ------------------------------------------------------------ dominant pole
+* Beside the core's own 4 pF. With 4 pF alone the loop still had gain near
+* 10 MHz, where it turned the shunt feedback's input conductance negative (mu
+* 0.975 at tt); 14 pF puts the unity-gain frequency near 1.2 MHz.
+xcc    vb_bleed vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70               $ 10 pF to vdd, the bleeder's source
 
 * ------------------------------------------------------------ off state
 * With enable low the tail has no current, and the bleeder gate is pulled to vdd.

@@ -83,8 +83,8 @@ The pins of the top cell `labsweet` are listed below.
 | code[5:0] | output | auxiliary bias code, 32 after reset |
 | cal_done | output | high while the code is the result of a finished calibration, 118 clock cycles after the cal_start edge |
 
-The bias and the output level need 2 us after enable (1.75 us at ss_cold) before a calibration
-is started. The sequencer leaves reset on the third clk edge after enable rises.
+The bias and the output level need 5 us after enable (4.9 us at ss_cold, 2.7 us at tt) to
+settle within 2 mV, and a calibration should start no earlier than 3 us after enable. The sequencer leaves reset on the third clk edge after enable rises.
 
 ## 3. Tools
 
