@@ -49,13 +49,13 @@ def core_lines(vdd):
     return lines
 
 
-def dc_crossing(vdd, workdir_tag):
+def dc_crossing(vdd, workdir_tag, codes=CODES):
     """The core's DC g3 at every code: out held at its quiescent voltage, equal gate offsets."""
     offsets = np.arange(-SPAN, SPAN + STEP / 2, STEP)
     lines = core_lines(vdd) + ["rsrc rf_in 0 50", ".control", "set num_threads=1", "set numdgt=12",
                                "option reltol=1e-5 abstol=1e-13 vntol=1e-8 itl1=300 itl2=300 rshunt=1e12",
                                bl.set_logic("trial_b", 1, vdd), bl.set_logic("trial", 0, vdd)]
-    for code in CODES:
+    for code in codes:
         lines += bl.set_code(code, vdd)
         lines += ["alter rhold=1e12", "op", "let vq = v(out)", "alter vhold dc = vq", "alter rhold = 1e-3"]
         for index, offset in enumerate(offsets):
@@ -65,7 +65,7 @@ def dc_crossing(vdd, workdir_tag):
     lines.append(".endc")
     found = bl.values(bl.run_deck(f"dc_{workdir_tag}", "\n".join(lines)), "")
     g3 = []
-    for code in CODES:
+    for code in codes:
         current = np.array([found[f"i_{code}_{index}"] for index in range(len(offsets))])
         g3.append(np.polyfit(offsets, current, 5)[-4])
     return np.array(g3)

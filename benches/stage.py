@@ -66,11 +66,13 @@ def driven_stage(vdd, load_noise=True):
 
 def core_crossing(vdd):
     """The core's DC g3 crossing: fractional code, g3 per code, and the weights."""
+    import im3_paths
     import sweep
     km, ka = sweep.gain_weights(vdd)
-    # equal gate offsets, as the sweep bench defines the core's DC g3
-    log = bl.run_deck("core_dc", sweep.deck(vdd, 1.0, 1.0, sensor=False))
-    g3 = sweep.core_g3(bl.workdir())
+    # The definition of the sweep bench (equal gate offsets, out held), on the
+    # core and its bias alone: with the drawn sensor in the fixture the same
+    # sweep took half an hour at ff_cold.
+    g3 = im3_paths.dc_crossing(vdd, "core", codes=tuple(range(64)))
     points = sweep.crossing(np.arange(64), g3)
     return points, g3, km, ka
 
