@@ -176,8 +176,8 @@ current and ``out`` settles near 0.93 V.
 
 The output-level regulator is the stage's only DC feedback loop. Its dominant
 pole is the 14 pF on the bleeder's gate (4 pF in the core, 10 pF in the
-regulator), and its second pole is the 0.1 pF sense
-filter at 16 MHz. The loop bench (``benches/out_reg_loop.sp``) breaks the loop
+regulator), and its second pole is the 0.5 pF sense
+filter at 3.2 MHz. The loop bench (``benches/out_reg_loop.sp``) breaks the loop
 at the regulator's sense input with the core loaded as in the stage. Its phase
 margin is the project's own row regulator_phase_margin (45 degrees or more).
 The unity-gain frequency stays near 1.2 to 1.8 MHz, far below the 20 MHz and

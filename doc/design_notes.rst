@@ -101,8 +101,12 @@ on the design as it stood at that step; they are not the sign-off figures.
    at 10 MHz, where |S11| reached 1.025. With the regulator's output frozen by
    1 uF, mu was 1.021, so the loop's gain near 10 MHz (unity gain at 4 MHz) was
    the cause. 10 pF more on the bleeder's gate (14 pF in all) moved the unity-gain
-   frequency to 1.2 to 1.8 MHz and gave mu 1.019 in the same S-parameter deck,
-   with a phase margin of 79 to 86 degrees.
+   frequency to 1.2 to 1.8 MHz and gave mu 1.019 in the same S-parameter deck
+   at tt. At ff_cold, where the loop's DC gain is 53 dB, mu was still -1.02
+   (``signoff sim`` of the stability bench). The sense filter's capacitor went from
+   0.1 to 0.5 pF (pole 3.2 MHz): mu 1.021, 1.020, 1.018 and 1.023 at tt, ss_hot,
+   ss_cold and ff_cold in the stability bench's S-parameter deck, phase margin 62
+   to 69 degrees.
 
 2. Bias and DAC
 ===============

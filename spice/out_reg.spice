@@ -5,10 +5,11 @@
 .subckt out_reg vdd vss out vb_out vn_unit en vb_bleed
 
 * ------------------------------------------------------------ sense filter
-* Keeps the 2 GHz tones out of the pair, with its pole far above the loop's
-* unity-gain frequency.
+* Keeps the 2 GHz tones out of the pair. Its 3.2 MHz pole also takes the loop's
+* gain near 10 MHz down, which at ff_cold still made the stage's input
+* conductance negative there with a 16 MHz pole (mu -1.02).
 xrin   out   outf vss sky130_fd_pr__res_high_po w=0.35 l=92        $ 100 kohm
-xcin   outf  vss  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                $ 0.1 pF, 16 MHz
+xcin   outf  vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16              $ 0.5 pF, 3.2 MHz
 
 * ------------------------------------------------------------ degenerated pair
 * out drives the diode side, so a rising out raises vb_bleed and turns the bleeder

@@ -37,15 +37,15 @@ The figures below come from single-bench runs of `signoff/labsweet.toml` (`signo
 ds_core and g3_sensor extracted, the rest schematic), from one whole sign-off run on a clean
 clone that was stopped before it finished ("sign-off"), and from the recorded runs, as the
 last column names. A dash is a corner that was not run. The gain, S11 and NF of the
-sign-off run were taken before the regulator's capacitor was raised to 14 pF, which does
-not act in the band.
+sign-off run were taken before the regulator's capacitors were raised (14 pF on the
+bleeder's gate, 0.5 pF in its sense filter), which do not act in the band.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|---|
 | voltage gain, pin to load, 0.3 to 2.4 GHz (dB) | >= 6 | 6.69 | 5.98 | 7.43 | 7.50 | sign-off ac; ff_cold signoff sim |
 | S11, 0.3 to 2.4 GHz (dB) | <= -7 | -8.71 | -6.24 | -8.21 | -12.15 | sign-off ac; ff_cold signoff sim |
 | NF, source at 290 K (dB) | <= 5.5 | 6.33 | 7.36 | 5.21 | - | sign-off noise |
-| least mu, 10 MHz to 20 GHz | >= 1 | 1.019 | 1.020 | 1.018 | - | S-parameter deck of the sign-off run with the 14 pF |
+| least mu, 10 MHz to 20 GHz | >= 1 | 1.021 | 1.020 | 1.018 | 1.023 | stability bench's S-parameter deck, final regulator |
 | core gain on its own bench (dB) | >= 5.7 (own) | 6.79 | 6.07 | 7.51 | 7.55 | ds_core.toml, extracted |
 | IM3 improvement at the DC crossing, 2.0/2.1 GHz (dB) | >= 10 | 13.7 | 8.2 | 15.7 | - | im3_paths records, extracted core |
 | code steps over which the composite g3 falls | 0 | 0 | 0 | 0 | 0 | sweep, stand-alone |
@@ -53,7 +53,7 @@ not act in the band.
 | sensor code from DC sweeps against the core's crossing (LSB) | <= 0.5 (own) | 0.87 | 1.11 | 0.81 | 1.76 | sweep, stand-alone, schematic sensor |
 | calibrated code against the core's crossing (LSB) | <= 1 | 22.4 | - | - | - | signoff sim cal (code 0) |
 | cycles from cal_start to cal_done | <= 128 | 118 | - | - | - | signoff sim cal |
-| regulator phase margin (deg) | >= 45 (own) | 79.5 | 85.8 | 80.6 | 79.3 | signoff sim loop |
+| regulator phase margin (deg) | >= 45 (own) | 62.4 | 69.2 | 63.6 | 63.4 | signoff sim loop |
 | supply power, calibration idle (mW) | <= 25, tt | 22.11 | - | - | - | signoff sim power |
 
 The calibration in transient does not work with the re-cut sensor: it ends at code 0
