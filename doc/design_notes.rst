@@ -191,6 +191,26 @@ on the design as it stood at that step; they are not the sign-off figures.
    the ladders, with its mismatch in the sigma split) and a sense node that
    settles within a state. Not done.
 
+3.12 The kit's corner shift follows an instance's total width
+   The kit's process-corner threshold shift is computed from each instance's
+   total width, so a three-finger slice moves about 0.65 mV more than the
+   36-finger core device at ss. On the first-cut core this alone put the sensed
+   crossing +1.04 LSB off at ss_cold, +0.58 at ss_hot and -0.69 at ff_cold, and 0
+   at tt (stand-alone sweeps). Writing the core's devices as twelve instances of
+   the slice geometry cut the error to 0.32 and 0.09 LSB there. Not yet done on the
+   drawn core.
+
+3.13 Mismatch split of the sensor
+   A Pelgrom estimate from the kit's matching constants at tt (``benches/
+   sensor_split.py``) gives 1.13 LSB rms in all: slices' M3 against the sensor's
+   replica 0.86, other slice devices 0.51, core M3 against aux_replica 0.33, ladder
+   taps 0.27, ladder currents 0.21, core M1, M2 and bleeder 0.18, drain hold 0.12,
+   DAC units 0.03. Exact 1/12 slices cannot bring it near 0.6 LSB without more
+   slices. A later sensor sizing (d near 10 mV, doubled mirror and drain hold) gave
+   0.21 to 0.86 LSB nominal in stand-alone sweeps and 2 of 20 own-seed mismatch
+   samples outside 2 LSB, but its transient calibration still failed (code 56), and
+   it was not taken because the drawn sensor follows the sizing in the tree.
+
 4. Comparator
 =============
 
