@@ -93,7 +93,7 @@ xcp    center center_on_b bias vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.3
 .ends g3_drive
 
 * ------------------------------------------------------------ gated sinks and sources
-* Mirrors of the unit references with an enable switch in the source lead,
+* Mirrors of the unit references with an enable switch in the source leg,
 * so the shared reference gates see no kick when the sensor turns on.
 .subckt g3_nsink vss vn_unit en out w=4
 xm     out vn_unit s   vss sky130_fd_pr__nfet_01v8 w={w} l=1    ad={0.29*w} as={0.29*w} pd={2*w+0.6} ps={2*w+0.6}
