@@ -76,6 +76,40 @@ def header_lines():
     return lines
 
 
+def block_text(block):
+    """The text of the subcircuit `block` in the netlist this run simulates."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        source = Path(os.environ["SIGNOFF_NETLIST"])
+    elif os.environ.get("LABSWEET_EXTRACTED") and (ROOT / "build" / "extracted" / f"{block}.spice").exists():
+        source = ROOT / "build" / "extracted" / f"{block}.spice"
+    else:
+        source = SPICE / f"{block}.spice"
+    text = source.read_text()
+    match = re.search(rf"^\.subckt\s+{block}\b.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError(f"{source} holds no subcircuit {block}")
+    return match.group(0)
+
+
+def internal_node(instance, block, path):
+    """The ngspice name of net `path` (dotted, as in the schematic) inside `instance` of
+    `block`. An extracted block is flat and names a sub-block's net sub_net, and
+    ngspice makes a new, unconnected node of a name that is not there, so a name
+    that the netlist does not hold fails the bench."""
+    text = block_text(block)
+    flat = path.replace(".", "_")
+    if "." in path and re.search(rf"\s{re.escape(flat)}\s", text):
+        return f"{instance}.{flat}"
+    head = path.split(".")[0]
+    if "." in path:
+        if not re.search(rf"^{re.escape(head)}\s", text, re.MULTILINE | re.IGNORECASE):
+            raise BenchError(f"{block} has neither a net {flat} nor an instance {head}")
+        return f"{instance}.{path}"
+    if not re.search(rf"\s{re.escape(path)}\s", text):
+        raise BenchError(f"{block} has no net {path}")
+    return f"{instance}.{path}"
+
+
 # ngspice can report a failed load and run on without the device or the
 # sequencer (a d_cosim library that is not found leaves exit status 0), so
 # every such message fails the run.

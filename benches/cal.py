@@ -24,10 +24,13 @@ def measure_lines(vdd, start, stop, tag=""):
 
 def calibrate(vdd, cal_with_enable=False):
     """One whole-stage calibration: the code, the cycles and the time cal_done rose."""
+    # With enable, the stage starts cold and a second pulse calibrates once it has
+    # settled; otherwise it starts warm (stage.WARM_CAL_AT).
     second = stage.CAL_AT + 200e-9 if cal_with_enable else None
-    start = second if cal_with_enable else stage.CAL_AT
+    start = second if cal_with_enable else stage.WARM_CAL_AT
     stop = start + (stage.CAL_CYCLES_MAX + 8) * stage.PERIOD
-    lines = stage.top_lines(vdd, cal_with_enable=cal_with_enable, second_cal_at=second)
+    lines = stage.top_lines(vdd, cal_at=start, cal_with_enable=cal_with_enable, second_cal_at=second,
+                            warm=not cal_with_enable)
     lines += [".save v(cal_start) v(cal_done) " + " ".join(f"v(code{bit})" for bit in range(6)),
               ".control", "set num_threads=1", "set numdgt=10", f"tran 0.1n {stop} 0 1n"]
     if cal_with_enable:

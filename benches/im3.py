@@ -14,19 +14,19 @@ from labsweet import twotone, waveform  # noqa: E402
 SETTLE = 10e-9        # tones settle before the window opens
 WINDOW = 20e-9        # two periods of the 100 MHz tone spacing
 STEP = 5e-12          # time step held in the window
-OFF_TONES_AT = 5.0e-6   # after the output level has settled
+OFF_TONES_AT = 0.3e-6   # warm start: the level is settled from the operating point
 POWER_TOLERANCE = 0.05  # dB, resampling error on the delivered power
 
 
 def tone_run(name, vdd, tones_at, stop, extra_lines, cal_measure):
-    lines = stage.top_lines(vdd, tones_at=tones_at, **extra_lines)
+    lines = stage.top_lines(vdd, tones_at=tones_at, warm=True, **extra_lines)
     lines += stage.dense_steps(tones_at, stop, STEP)
     lines += [".save v(rf_in) v(rf_out) @rsrc[i] v(cal_start) v(cal_done) "
               + " ".join(f"v(code{bit})" for bit in range(6)),
               ".control", "set num_threads=1", "set numdgt=10", "set wr_singlescale", "set wr_vecnames",
               f"tran 0.1n {stop} 0 1n"]
     if cal_measure:
-        lines += cal.measure_lines(vdd, stage.CAL_AT, stop - 2e-9)
+        lines += cal.measure_lines(vdd, stage.WARM_CAL_AT, stop - 2e-9)
     lines += [f"wrdata {name}.txt v(rf_in) v(rf_out) @rsrc[i]", ".endc"]
     log = bl.run_deck(name, "\n".join(lines))
     return log, bl.workdir() / f"{name}.txt"
@@ -48,9 +48,9 @@ def run():
     _, vdd, _ = bl.corner()
 
     # calibration, then the tones; the window is timed from cal_done
-    tones_at = stage.CAL_AT + (stage.CAL_CYCLES_MAX + 4) * stage.PERIOD
+    tones_at = stage.WARM_CAL_AT + (stage.CAL_CYCLES_MAX + 4) * stage.PERIOD
     stop = tones_at + SETTLE + WINDOW + 1e-9
-    log, path = tone_run("im3_cal", vdd, tones_at, stop, {}, cal_measure=True)
+    log, path = tone_run("im3_cal", vdd, tones_at, stop, {"cal_at": stage.WARM_CAL_AT}, cal_measure=True)
     found = bl.values(log, "")
     if "t_done" not in found:
         raise bl.BenchError("cal_done never rose, so the tones were not measured after a calibration")

@@ -9,14 +9,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib as bl  # noqa: E402
 import stage  # noqa: E402
 
-SETTLE = 5.0e-6
+SETTLE = 1.5e-6       # warm start (stage.WARM_CAL_AT): the code steps to its reset value at 10 ns
 AVERAGE = 0.4e-6
 
 
 def run():
     stage.require_sequencer()
     _, vdd, _ = bl.corner()
-    lines = stage.top_lines(vdd, cal_at=10.0)
+    lines = stage.top_lines(vdd, cal_at=10.0, warm=True)
     stop = SETTLE + AVERAGE
     lines += [".control", "set num_threads=1", f"tran 0.1n {stop} 0 1n",
               f"meas tran isupply avg i(vdd) from={SETTLE} to={stop}",

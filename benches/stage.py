@@ -92,6 +92,12 @@ ENABLE_AT = 20e-9
 # enable, the regulator slewing its 14 pF after the main gate's 160 ns feed. The
 # calibration starts when it is within about 10 mV, and the tones come after it.
 CAL_AT = 3.0e-6
+# Benches that need no enable edge start warm: enable is high through the
+# operating point, so the analog blocks start settled. The sequencer's
+# synchroniser holds it in reset until the second clock edge; at the first edge
+# its code steps from 0 to the reset code, which the auxiliary feed (Rb_a with
+# Cc_a, 0.17 us) and the regulator settle within about 1 us.
+WARM_CAL_AT = 1.5e-6
 CAL_CYCLES_MAX = 128
 CODE_PINS = [f"code{bit}" for bit in range(6)]
 SEQUENCER = bl.ROOT / "build" / "cosim" / "labsweet_cal_cosim.so"
@@ -103,7 +109,7 @@ def require_sequencer():
 
 
 def top_lines(vdd, cal_at=CAL_AT, cal_with_enable=False, second_cal_at=None, tones_at=None,
-              aux_off=False, terminate=True):
+              aux_off=False, terminate=True, warm=False):
     """labsweet with real clock, enable and cal_start edges, loads on every pin."""
     require_sequencer()
     lines = [f".include {bl.SPICE / 'labsweet_analog.spice'}", f".include {bl.SPICE / 'labsweet.spice'}",
@@ -111,7 +117,8 @@ def top_lines(vdd, cal_at=CAL_AT, cal_with_enable=False, second_cal_at=None, ton
              f"vdd vdd 0 {vdd}", "iref vdd iref 20u",
              f"vclk clk_src 0 pulse(0 {vdd} {PERIOD / 2} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD})",
              "rclk clk_src clk 50",
-             f"venable enable_src 0 pulse(0 {vdd} {ENABLE_AT} 200p 200p 1 2)", "renable enable_src enable 1k"]
+             (f"venable enable_src 0 dc {vdd}" if warm else
+              f"venable enable_src 0 pulse(0 {vdd} {ENABLE_AT} 200p 200p 1 2)"), "renable enable_src enable 1k"]
     start = ENABLE_AT if cal_with_enable else cal_at
     pulses = [f"{start} 0 {start + 200e-12} {vdd} {start + 100e-9} {vdd} {start + 100.2e-9} 0"]
     if second_cal_at:

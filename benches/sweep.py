@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib as bl  # noqa: E402
+import stage  # noqa: E402
 
 CODES = range(64)
 STEP = 0.004          # gate perturbation step, V at the pin
@@ -23,14 +24,20 @@ CONTROLS = (["en", "en_b", "sen", "sen_b", "trial", "trial_b", "amp", "amp_b", "
             + [f"code{b}" for b in range(6)] + [f"code{b}_b" for b in range(6)])
 
 
+def hold_nodes():
+    """The ladder sinks' sampled gates, by their names in the netlist simulated."""
+    return tuple(bl.internal_node("xfix.xsens", "g3_sensor", f"{drive}.hold") for drive in ("xdm", "xda"))
+
+
 def netlist(vdd, km, ka):
     """The DC fixture with the bench's holding sources and logic levels."""
+    hold_m, hold_a = hold_nodes()
     lines = [f".include $ROOT/benches/fixture_dc.spice",
              f"vdd vdd 0 {vdd}", f"vddc vddc 0 {vdd}", "iref vdd iref 20u",
              "rin rf_in 0 50", "rout rf_out 0 200", "vpert vpert 0 dc 0 ac 1", "rsense xfix_sense_free sense 1e9", "vsense xfix_sense_free 0 0",
              "rhold xfix.out hold 1e9", "vhold hold 0 0",
-             "rsinkm xfix.xsens.xdm.hold sinkm 1e9", "vsinkm sinkm 0 0",
-             "rsinka xfix.xsens.xda.hold sinka 1e9", "vsinka sinka 0 0"]
+             f"rsinkm {hold_m} sinkm 1e9", "vsinkm sinkm 0 0",
+             f"rsinka {hold_a} sinka 1e9", "vsinka sinka 0 0"]
     lines += bl.logic_sources(vdd, CONTROLS)
     lines.append("xfix vdd vddc 0 rf_in rf_out iref vpert sense en en_b sen sen_b "
                  + " ".join(f"code{b}" for b in range(6)) + " " + " ".join(f"code{b}_b" for b in range(6))
@@ -40,6 +47,7 @@ def netlist(vdd, km, ka):
 
 def settle(vdd):
     """Control lines that set the levels and hold what a calibration samples."""
+    hold_m, hold_a = hold_nodes()
     control = [".control", "set num_threads=1", "set numdgt=12", "option reltol=1e-5 abstol=1e-13 vntol=1e-8 itl1=300 itl2=300 rshunt=1e12"]
     for net, level in (("en", 1), ("en_b", 0), ("trial", 0), ("trial_b", 1), ("az", 1), ("az_b", 0),
                        ("amp", 1), ("amp_b", 0), ("dir", 0), ("dir_b", 1)):
@@ -53,7 +61,7 @@ def settle(vdd):
     # operating point with ladder_az high, then held at that voltage by the bench.
     control += [bl.set_logic("sen", 1, vdd), bl.set_logic("sen_b", 0, vdd),
                 bl.set_logic("laz", 1, vdd), bl.set_logic("laz_b", 0, vdd), "op",
-                "let hm = v(xfix.xsens.xdm.hold)", "let ha = v(xfix.xsens.xda.hold)", "print hm ha",
+                f"let hm = v({hold_m})", f"let ha = v({hold_a})", "print hm ha",
                 "alter vsinkm dc = hm", "alter vsinka dc = ha", "alter rsinkm = 1e-3", "alter rsinka = 1e-3",
                 bl.set_logic("laz", 0, vdd), bl.set_logic("laz_b", 1, vdd), "destroy all"]
     # The sense node is held where the copier puts it when it samples, with the ladder
@@ -86,10 +94,11 @@ def sensor_states(vdd, code, tag):
     return control
 
 
-def deck(vdd, km, ka, sensor=True, codes=CODES):
+def deck(vdd, km, ka, sensor=True, codes=CODES, core=True):
     control = settle(vdd)
     for code in codes:
-        control += core_sweep(vdd, code, code)
+        if core:
+            control += core_sweep(vdd, code, code)
         if sensor:
             control += sensor_states(vdd, code, code)
     control += [".endc"]
@@ -133,8 +142,10 @@ def noise_estimate(vdd, km, ka, code, lsb_current):
     holds its sampled gate, as during a decision. The node's voltage noise is
     weighted by the decision's sampling pattern, (B - A) - 2 (D - C) from samples
     4 cycles apart, which rejects noise slower than a bit."""
+    hold_m, hold_a = hold_nodes()
+    copier = bl.internal_node("xfix.xsens", "g3_sensor", "cg")
     lines = netlist(vdd, km, ka)
-    lines += ["rcopier xfix.xsens.cg copier 1e9", "vcopier copier 0 0",
+    lines += [f"rcopier {copier} copier 1e9", "vcopier copier 0 0",
               f"cload sense 0 {SENSE_CAPACITANCE}", "itest 0 sense dc 0 ac 0",
               ".control", "set num_threads=1", "option rshunt=1e12 itl1=300"]
     for net, level in (("en", 1), ("en_b", 0), ("trial", 0), ("trial_b", 1), ("az", 1), ("az_b", 0),
@@ -142,10 +153,10 @@ def noise_estimate(vdd, km, ka, code, lsb_current):
                        ("laz", 1), ("laz_b", 0)):
         lines.append(bl.set_logic(net, level, vdd))
     lines += bl.set_code(code, vdd)
-    lines += ["op", "let hm = v(xfix.xsens.xdm.hold)", "let ha = v(xfix.xsens.xda.hold)",
+    lines += ["op", f"let hm = v({hold_m})", f"let ha = v({hold_a})",
               "alter vsinkm dc = hm", "alter vsinka dc = ha", "alter rsinkm = 1e-3", "alter rsinka = 1e-3",
               bl.set_logic("laz", 0, vdd), bl.set_logic("laz_b", 1, vdd), "destroy all"]
-    lines += ["op", "let gate = v(xfix.xsens.cg)", "alter vcopier dc = gate", "alter rcopier = 1e-3",
+    lines += ["op", f"let gate = v({copier})", "alter vcopier dc = gate", "alter rcopier = 1e-3",
               bl.set_logic("az", 0, vdd), bl.set_logic("az_b", 1, vdd), "destroy all"]
     lines += ["alter @vpert[acmag] = 0", "alter @itest[acmag] = 1", "ac lin 1 1e4 1e4",
               "let zsense = mag(v(sense))", "print zsense", "destroy all",
@@ -190,15 +201,59 @@ def core_g3(directory, codes=CODES):
     return np.array(g3)
 
 
-def sweep_codes(vdd, km, ka, codes, tag):
-    log = bl.run_deck(tag, deck(vdd, km, ka, codes=codes))
+def sweep_codes(vdd, km, ka, codes, tag, core=True):
+    log = bl.run_deck(tag, deck(vdd, km, ka, codes=codes, core=core))
     sensor = {key[len("sensor_"):]: value for key, value in bl.values(log, "").items() if key.startswith("sensor_")}
     aux = {key[len("aux_"):]: value for key, value in bl.values(log, "").items() if key.startswith("aux_")}
     try:
         state = {key: np.array([sensor[f"{key}_{code}"] for code in codes]) for key in STATES}
     except KeyError as exc:
         raise bl.BenchError(f"sensor value missing: {exc}") from exc
-    return core_g3(bl.workdir(), codes), state, aux
+    return (core_g3(bl.workdir(), codes) if core else None), state, aux
+
+
+WINDOW = 4          # codes either side of the core's crossing
+EXTENSIONS = 8      # at most this many further windows of 8 codes
+
+
+def sensor_window(vdd, km, ka, core_points):
+    """Sensor states on the codes within WINDOW of the core's crossing, widened
+    8 codes at a time toward the side the decision's sign points to until it
+    changes sign. Returns the codes and the states."""
+    center = int(round(core_points[0])) if core_points else 32
+    batch = list(range(max(0, center - WINDOW), min(64, center + WINDOW + 1)))
+    table = {}
+    for extension in range(EXTENSIONS + 1):
+        _, state, _ = sweep_codes(vdd, km, ka, batch, "sweep" if extension == 0 else f"sweep_{extension}",
+                                  core=False)
+        for index, code in enumerate(batch):
+            table[code] = {key: state[key][index] for key in STATES}
+        codes = sorted(table)
+        decision = np.array([-((table[c]["p2"] - table[c]["m2"]) - 2 * (table[c]["p1"] - table[c]["m1"]))
+                             for c in codes])
+        if np.any(np.sign(decision) != np.sign(decision[0])):
+            break
+        # the decision falls as the code rises, so a positive one crosses above
+        batch = (list(range(codes[-1] + 1, min(64, codes[-1] + 9))) if decision[0] > 0
+                 else list(range(max(0, codes[0] - 8), codes[0])))
+        if not batch:
+            break
+    codes = sorted(table)
+    return np.array(codes), {key: np.array([table[c][key] for c in codes]) for key in STATES}
+
+
+def replica_levels(vdd):
+    """The auxiliary replica's gate at codes 0, 1, 62 and 63, from the core's deck."""
+    import im3_paths
+    lines = im3_paths.core_lines(vdd) + ["rsrc rf_in 0 50", ".control", "set num_threads=1", "set numdgt=12",
+                                         bl.set_logic("trial_b", 1, vdd), bl.set_logic("trial", 0, vdd)]
+    for code in (0, 1, 62, 63):
+        lines += bl.set_code(code, vdd) + ["op", f"let aux_{code} = v(iaux_core)", f"print aux_{code}"]
+    found = bl.values(bl.run_deck("replica", "\n".join(lines + [".endc"])), "")
+    try:
+        return tuple(found[f"aux_{code}"] for code in (0, 1, 62, 63))
+    except KeyError as exc:
+        raise bl.BenchError(f"replica level missing: {exc}") from exc
 
 
 def run():
@@ -211,17 +266,25 @@ def run():
     sample = bool(os.environ.get("SIGNOFF_SEED"))
 
     if sample:
-        # A mismatch sample only needs the two crossings: a coarse pass, then every
-        # code within 8 of them.
+        # A mismatch sample needs its own core crossing from the same deck, since
+        # the draws follow the deck: a coarse pass, then every code within 8 of
+        # the two crossings.
         coarse = list(range(0, 64, 8)) + [63]
         g3, state, aux = sweep_codes(vdd, km, ka, coarse, "sweep_coarse")
         decision = -((state["p2"] - state["m2"]) - 2 * (state["p1"] - state["m1"]))
         found = crossing(np.array(coarse), g3) + crossing(np.array(coarse), decision)
         low, high = (int(min(found)) - 8, int(max(found)) + 9) if found else (0, 64)
         codes = np.array(list(range(max(0, low), min(64, high))))
+        g3, state, aux = sweep_codes(vdd, km, ka, list(codes), "sweep")
     else:
-        codes = np.array(list(CODES))
-    g3, state, aux = sweep_codes(vdd, km, ka, list(codes), "sweep")
+        # With no mismatch the core's g3 at every code comes from the core with
+        # its bias, regulator, DAC and replica (stage.core_crossing, the crossing
+        # the calibration benches use): the same sweeps in the whole fixture took
+        # 12 minutes a code at ff_cold. The sensor is swept on the codes around
+        # the core's crossing, and further out until its own crossing is inside.
+        _, g3_all, _, _ = stage.core_crossing(vdd)
+        codes, state = sensor_window(vdd, km, ka, crossing(np.arange(64), g3_all))
+        g3 = g3_all[codes]
 
     # the decision current falls as the composite g3 rises
     decision = -((state["p2"] - state["m2"]) - 2 * (state["p1"] - state["m1"]))
@@ -234,12 +297,13 @@ def run():
                header="code g3_A_per_V3 decision_A reversal_A", fmt="%.9g")
 
     if not sample:
-        bl.figure("g3_falls", int(np.sum(np.diff(g3) < 0)), "{:d}")
+        core_points = crossing(np.arange(64), g3_all)
+        bl.figure("g3_falls", int(np.sum(np.diff(g3_all) < 0)), "{:d}")
         bl.figure("g3_crossings", len(core_points), "{:d}")
         bl.figure("k_main", km_rf)
         bl.figure("k_aux", ka_rf)
-        bl.figure("g3_code0_ma_v3", g3[0] * 1e3)
-        bl.figure("g3_code63_ma_v3", g3[-1] * 1e3)
+        bl.figure("g3_code0_ma_v3", g3_all[0] * 1e3)
+        bl.figure("g3_code63_ma_v3", g3_all[-1] * 1e3)
     if core_points:
         bl.figure("core_crossing_code", core_points[0])
     if sensor_points:
@@ -261,8 +325,7 @@ def run():
         return
 
     # inversion coefficient of M3 at code 63, EKV estimate from gm/Id of the replica
-    v62, v63 = aux["v62_m2"], aux["v63_m2"]
-    v0, v1 = aux["v0_m2"], aux["v1_m2"]
+    v0, v1, v62, v63 = replica_levels(vdd)
     unit = 3e-6
     current63 = (3.5 + 63 + 0.5) * unit
     current0 = 4.0 * unit
@@ -272,7 +335,8 @@ def run():
     inversion = ((2 / ratio - 1) ** 2 - 1) / 4 if 0 < ratio < 1 else float("nan")
     bl.figure("inversion_code63", inversion)
 
-    slope = np.median(np.abs(np.diff(decision)))
+    neighbours = np.diff(codes) == 1
+    slope = np.median(np.abs(np.diff(decision))[neighbours])
     bl.figure("sensor_lsb_na", slope * 1e9)
     near = int(round(core_points[0])) if core_points else 32
     total, thermal, flicker, resistance, lsb_volts = noise_estimate(vdd, km, ka, min(63, max(0, near)), slope)

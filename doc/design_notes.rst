@@ -243,3 +243,33 @@ on the design as it stood at that step; they are not the sign-off figures.
    stepping. The benches now use the same start-up stand-alone, with
    ``rshunt=1e12`` and higher iteration limits in the DC sweeps, and 1 Gohm instead
    of 1 Tohm for the bench's disconnected holding resistors.
+
+5.3 The sweep bench held nets that the extracted sensor does not have
+   The sweep bench holds the ladder sinks' sampled gates by their schematic
+   names, ``xdm.hold`` and ``xda.hold``. The extracted sensor is flat and names
+   them ``xdm_hold`` and ``xda_hold``, and ngspice made new, unconnected nodes of
+   the old names, so the sinks were not held. The sign-off sweeps of the drawn
+   sensor then put its crossing 20.2 LSB (tt), 23.4 (ss_hot) and 43.6 (ss_cold)
+   from the core's, with an LSB three times that of the schematic (196 against
+   64 nA), while the schematic sweep at tt gave 0.87 LSB. The bench now takes
+   every internal name through ``benchlib.internal_node``, which reads the
+   netlist that is simulated and fails on a name it does not hold. The mismatch
+   figures of the earlier sign-off runs (4.4 to 18 LSB) came from the same fault.
+
+5.4 The sweep bench took 12 minutes a code at ff_cold
+   In the whole DC fixture, with the drawn sensor, every point of the core's
+   gate sweep needed dynamic gmin stepping at ff_cold, and the run passed the
+   sign-off's 30-minute limit (``signoff sim`` of the sweep bench at four
+   corners). With no mismatch the core's g3 now comes from the core with its
+   bias, regulator, DAC and replica, as for the calibration benches, and the
+   sensor is swept on a coarse pass and then on the codes within 8 of the two
+   crossings; a mismatch sample still sweeps both in one deck, since the draws
+   follow the deck.
+
+5.5 The calibration benches waited 3 us for the output level
+   The cal, im3 and power benches now start warm: enable is high through the
+   operating point, so the regulator starts settled, and the sequencer's
+   synchroniser holds it in reset until the second clock edge. The calibration
+   starts 1.5 us later, once the code's step to its reset value has settled
+   through the auxiliary feed. The enable start-up is recorded by ``cal.py
+   --with-enable``, which keeps the cold start.

@@ -64,3 +64,26 @@ def test_stage_needs_the_sequencer_library(monkeypatch, tmp_path):
     monkeypatch.setattr(stage, "SEQUENCER", tmp_path / "labsweet_cal_cosim.so")
     with pytest.raises(benchlib.BenchError, match="make cosim"):
         stage.top_lines(1.8)
+
+
+# ------------------------------------------------------------------ internal nets
+@pytest.mark.parametrize("netlist, path, expected", [
+    ("netlist_flat_sensor", "xdm.hold", "xfix.xsens.xdm_hold"),
+    ("netlist_hier_sensor", "xdm.hold", "xfix.xsens.xdm.hold"),
+    ("netlist_flat_sensor", "cg", "xfix.xsens.cg"),
+    ("netlist_hier_sensor", "cg", "xfix.xsens.cg"),
+])
+def test_internal_node_follows_the_netlist(monkeypatch, netlist, path, expected):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / f"{netlist}.spice"))
+    assert benchlib.internal_node("xfix.xsens", "g3_sensor", path) == expected
+
+
+@pytest.mark.parametrize("netlist, path", [
+    ("netlist_flat_sensor", "xda.hold"),
+    ("netlist_hier_sensor", "xda.hold"),
+    ("netlist_flat_sensor", "olev"),
+])
+def test_internal_node_missing_fails(monkeypatch, netlist, path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / f"{netlist}.spice"))
+    with pytest.raises(benchlib.BenchError):
+        benchlib.internal_node("xfix.xsens", "g3_sensor", path)
