@@ -50,11 +50,11 @@ bleeder's gate, 0.5 pF in its sense filter), which do not act in the band.
 | IM3 improvement at the DC crossing, 2.0/2.1 GHz (dB) | >= 10 | 13.7 | 8.2 | 15.7 | - | im3_paths records, extracted core |
 | code steps over which the composite g3 falls | 0 | 0 | 0 | 0 | 0 | sweep, stand-alone |
 | composite g3 zero crossings, codes 0 to 63 | 1 | 1 | 1 | 1 | 1 | sweep, stand-alone |
-| sensor code from DC sweeps against the core's crossing (LSB) | <= 0.5 (own) | 0.87 | 1.11 | 0.81 | 1.76 | sweep, stand-alone, schematic sensor |
+| sensor code from DC sweeps against the core's crossing (LSB) | <= 0.5 (own) | 0.878 | 1.11 | 0.81 | 0.15 | tt and ff_cold: signoff sim sweep, drawn sensor extracted; ss_hot, ss_cold: stand-alone, schematic sensor |
 | calibrated code against the core's crossing (LSB) | <= 1 | 22.4 | - | - | - | signoff sim cal (code 0) |
 | cycles from cal_start to cal_done | <= 128 | 118 | - | - | - | signoff sim cal |
 | regulator phase margin (deg) | >= 45 (own) | 62.4 | 69.2 | 63.6 | 63.4 | signoff sim loop |
-| supply power, calibration idle (mW) | <= 25, tt | 22.11 | - | - | - | signoff sim power |
+| supply power, calibration idle (mW) | <= 25, tt | 22.86 | - | - | - | signoff sim power, warm start |
 
 The calibration in transient does not work with the re-cut sensor: it ends at code 0
 (design notes 3.11), so the IM3 improvement after calibration is near 1.5 dB, and the
