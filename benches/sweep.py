@@ -282,8 +282,8 @@ def run():
         # the calibration benches use): the same sweeps in the whole fixture took
         # 12 minutes a code at ff_cold. The sensor is swept on the codes around
         # the core's crossing, and further out until its own crossing is inside.
-        _, g3_all, _, _ = stage.core_crossing(vdd)
-        codes, state = sensor_window(vdd, km, ka, crossing(np.arange(64), g3_all))
+        all_points, g3_all, _, _ = stage.core_crossing(vdd)
+        codes, state = sensor_window(vdd, km, ka, all_points)
         g3 = g3_all[codes]
 
     # the decision current falls as the composite g3 rises
@@ -297,7 +297,7 @@ def run():
                header="code g3_A_per_V3 decision_A reversal_A", fmt="%.9g")
 
     if not sample:
-        core_points = crossing(np.arange(64), g3_all)
+        core_points = all_points
         bl.figure("g3_falls", int(np.sum(np.diff(g3_all) < 0)), "{:d}")
         bl.figure("g3_crossings", len(core_points), "{:d}")
         bl.figure("k_main", km_rf)
@@ -335,8 +335,7 @@ def run():
     inversion = ((2 / ratio - 1) ** 2 - 1) / 4 if 0 < ratio < 1 else float("nan")
     bl.figure("inversion_code63", inversion)
 
-    neighbours = np.diff(codes) == 1
-    slope = np.median(np.abs(np.diff(decision))[neighbours])
+    slope = np.median(np.abs(np.diff(decision)))
     bl.figure("sensor_lsb_na", slope * 1e9)
     near = int(round(core_points[0])) if core_points else 32
     total, thermal, flicker, resistance, lsb_volts = noise_estimate(vdd, km, ka, min(63, max(0, near)), slope)
