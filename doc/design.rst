@@ -110,20 +110,20 @@ release at the same clock edge.
 2.5 Sequence
 ------------
 
-A calibration takes 118 clock cycles from the cal_start edge to cal_done. The
+A calibration takes 126 clock cycles from the cal_start edge to cal_done. The
 table gives the sequencer's outputs.
 
 ================= ============================================================
 cycles            action
 ================= ============================================================
 0 to 2            synchronise cal_start, detect its edge
-3 to 7            sensor_en high, ladder_az high in 3 to 5, trial code 32
+3 to 15           sensor_en high, ladder_az high in 3 to 13, trial code 32
 bit, cycle 0-3    trial bit set, half unit out, ladder at -2d, rst_p
 bit, cycle 4-7    ladder at +2d, samp_c until 7
 bit, cycle 8-11   ladder at -d, rst_n until 11, samp_2c from 8
 bit, cycle 12-15  ladder at +d, samp_2c until 15
 bit, cycle 16-17  latch in 16, decision taken at the end of 17
-116, 117          code held, half unit in, sensor off, cal_done at 118
+124, 125          code held, half unit in, sensor off, cal_done at 126
 ================= ============================================================
 
 The bit is kept when the decision is 1, that is when the composite g3 is

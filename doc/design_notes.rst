@@ -211,6 +211,45 @@ on the design as it stood at that step; they are not the sign-off figures.
    samples outside 2 LSB, but its transient calibration still failed (code 56), and
    it was not taken because the drawn sensor follows the sizing in the tree.
 
+3.14 Why the transient calibration misses the DC crossing (attempt on 3.11)
+   Runs: ``benches/cal.py`` stand-alone at tt on the schematic (each variant a
+   copy of ``spice/``), and a deck of the same stage that saves the sense node,
+   the comparator's merged inputs g_p and g_n, the ladder taps and the sensor's
+   references; the decision quantity was read from the sense node at the end of
+   each ladder state. Before any change the schematic ends at code 1 (the drawn
+   sensor at 0). Four causes were found.
+
+   a. The ladder drives' cascode biases, 10 uA into about 2 pF of cascode gates,
+      slewed for 300 ns after sensor_en, and the sinks auto-zeroed in cycles 3 to
+      5 sampled a source current that was still moving. The main ladder stood
+      12 % out of balance and the auxiliary ladder 88 % (its sink end moved 7 mV
+      against 57 mV at the source end), so the centres took the difference into
+      vb_main and the sensor's replica. Fix: 40 uA in both cascode biases, and the
+      sinks auto-zero until cycle 13 (the sequence now takes 126 cycles, limit
+      128). Both ladders then balance within 0.6 %. Code 7 with the longer
+      auto-zero alone.
+   b. vp_f, the sources' filtered reference, was kicked 50 mV by the sources'
+      turn-on and recovered in about 1 us behind 100 kohm and their 8 pF of gate,
+      so the ladder amplitude fell from 64 to 48 mV through the calibration (the
+      DC fixture's is 47 mV). Fix: 2 kohm filters on vp_f and vn_f. With a and b
+      the code is 32 at tt and at ss_hot (36 with the old auto-zero), and the five
+      later bits decide as a crossing near 24 would.
+   c. The sense node's resistance is about 0.4 kohm, not 10 kohm: the P mirror's
+      output device (600/1 lvt at about 4 mA) has a gds of 2.5 mS (DC fixture's
+      operating point). One LSB moves the decision quantity at the sense node by
+      about 35 uV instead of 0.7 mV, and the comparator's merged inputs by about
+      10 uV. Not fixed: a cascoded mirror output that fits at 1.62 V.
+   d. The first bit still keeps its trial at code 32. The sense node drifts 3 mV
+      through it while the core's output, moved 50 mV by the sensor's turn-on
+      through the shared unit references, settles. Neither an ideal buffer on the
+      sensor's vb_main nor a comparator powered from enable changed it (both
+      tried on the schematic). Not fixed: the sensor's references need their own
+      masters, so that its turn-on does not reach the core.
+
+   Changes that did nothing: a 2 pF sense capacitor with a stiff vmid (the node's
+   time constant is set by the 0.4 kohm), an ideal switch for the ladder sinks'
+   auto-zero (no charge injection).
+
 4. Comparator
 =============
 

@@ -33,8 +33,8 @@ REPLICA   = ("xmra1",  360.0,   0.20,  36)    # xmra1 to xmra6: iaux / iaux / vs
 LOGIC_N   = ("xcnn1",    1.0,   0.15,   1)    # xcnn1, xcnn2, xcin, xvno, xtco, xoffc, xpgo ...
 LOGIC_P   = ("xcnp1",    1.0,   0.15,   1)    # xcnp1, xcnp2, xvpo, xucz, xcgz, xpgo, xoffc
 LOGIC_PB  = ("xcip",     2.0,   0.15,   1)    # xcip
-VPD       = ("xvpd",     1.0,   1.00,   1)    # vp_casc diode
-VND       = ("xvnd",     0.5,   1.00,   1)    # vn_casc diode
+VPD       = ("xvpd",     4.0,   1.00,   1)    # vp_casc diode
+VND       = ("xvnd",     2.0,   1.00,   1)    # vn_casc diode
 CASC_SW   = ("xtcn",     2.0,   0.15,   1)    # xtcn, xtcp
 HOLD_CG   = ("xcgp",   400.0,   0.90,  80)    # xcgp, xcgn, nfet_03v3_nvt
 HOLD_CGD  = ("xcgd",     5.0,   0.90,   1)    # vg diode, nfet_03v3_nvt
@@ -50,8 +50,8 @@ SENSE_AZN = ("xazn",     0.5,   0.15,   1)    # cg / sense_az / tap, lvt
 SENSE_AZP = ("xazp",     0.5,   0.35,   1)    # cg / sense_az_b / tap, lvt
 
 #            instance   mirror and switch w (um): l 1 and 0.15 (g3_nsink), 1 and 0.15 (g3_psource)
-SINK_VP   = ("xvpi",     2.0)
-SOURCE_VN = ("xvni",     4.0)
+SINK_VP   = ("xvpi",     8.0)
+SOURCE_VN = ("xvni",    16.0)
 SINK_UC   = ("xucs",     1.0)
 SINK_LS   = ("xlsi",    20.0)
 SINK_LC   = ("xlci",     4.0)
@@ -63,8 +63,8 @@ LADDER    = ("xr1",     14.0,   75.6)         # g3_ladder segment, both ladders
 RL        = ("xrl1",    10.0,   37.0)         # g3_level, twelve in series
 
 #            instance   w (um)  l (um)        res_high_po
-RFN       = ("xrfn",     0.35,  92.0)         # vn_unit / vn_f
-RFP       = ("xrfp",     0.35,  92.0)         # vp_unit / vp_f
+RFN       = ("xrfn",     0.35,   1.84)         # vn_unit / vn_f
+RFP       = ("xrfp",     0.35,   1.84)         # vp_unit / vp_f
 RFC       = ("xrfc",     0.35,  20.0)         # vb_casc / vb_casc_f
 RS        = ("xrs",      0.35,   9.2)         # sense / vmid
 

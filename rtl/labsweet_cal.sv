@@ -28,14 +28,16 @@ module labsweet_cal (
 
     // The cycle that holds the cal_start edge is cycle 0. The edge is seen two
     // cycles later, so the sequence proper begins in cycle 3 and cal_done rises
-    // on the edge that begins cycle 118. The ladder sink is auto-zeroed once
-    // per calibration and released in cycle 6, which leaves the ladder two
-    // cycles to settle before the first bit.
+    // on the edge that begins cycle 126. The ladder sinks are auto-zeroed once
+    // per calibration and released in cycle 14: the ladder drives' biases, which
+    // start with sensor_en in cycle 3, take about 200 ns to settle, and a sink
+    // sampled earlier left the ladders 12 % (main) and 88 % (auxiliary) out of
+    // balance. Two cycles then settle the ladders before the first bit.
     localparam logic [5:0] CODE_RESET     = 6'd32;
     localparam logic [2:0] BIT_FIRST      = 3'd5;
     localparam logic [4:0] SETTLE_FIRST   = 5'd3;
-    localparam logic [4:0] SETTLE_LAST    = 5'd7;
-    localparam logic [4:0] LADDER_AZ_LAST = 5'd5;
+    localparam logic [4:0] SETTLE_LAST    = 5'd15;
+    localparam logic [4:0] LADDER_AZ_LAST = 5'd13;
     localparam logic [4:0] BIT_LAST       = 5'd17;
     localparam logic [4:0] CLOSE_LAST     = 5'd1;
 
@@ -118,7 +120,7 @@ module labsweet_cal (
         result_next = result;
 
         // Edges are only taken in IDLE. Because of the synchroniser, an edge
-        // that reaches the pin in cycle 116 or 117 is not ignored but starts a
+        // that reaches the pin in cycle 124 or 125 is not ignored but starts a
         // new calibration as soon as cal_done has risen.
         case (stage)
             IDLE: begin

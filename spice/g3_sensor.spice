@@ -122,10 +122,13 @@ xmra6  iaux iaux vss vss sky130_fd_pr__nfet_01v8 w=360 l=0.2 nf=36 ad=52.2 as=55
 * ------------------------------------------------------------ quiet references
 * Every current the sensor derives from the unit references is fed from these
 * copies, since the reference's noise reached the sense node at 12 times its
-* level. They settle with the bias after enable, long before a calibration.
-xrfn   vn_unit vn_f vss sky130_fd_pr__res_high_po w=0.35 l=92                                   $ 100 kohm
-xcfn   vn_f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                            $ 2 pF, 200 ns
-xrfp   vp_unit vp_f vss sky130_fd_pr__res_high_po w=0.35 l=92                                   $ 100 kohm
+* level. The ladder sources' 8 pF of gate hangs on vp_f, and their turn-on with
+* sensor_en kicks it by 50 mV; behind 100 kohm it took 1 us to recover, and the
+* ladder amplitude drifted by 30 % through the first bits. 2 kohm settles it
+* within the settle cycles and still filters above 40 MHz.
+xrfn   vn_unit vn_f vss sky130_fd_pr__res_high_po w=0.35 l=1.84                                 $ 2 kohm
+xcfn   vn_f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                            $ 2 pF
+xrfp   vp_unit vp_f vss sky130_fd_pr__res_high_po w=0.35 l=1.84                                 $ 2 kohm
 xcfp   vp_f vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                            $ 2 pF to vdd, the sources' rail
 
 * ------------------------------------------------------------ enable logic
@@ -151,11 +154,14 @@ xda    vdd vss vp_f vp_casc vn_casc ladder_dir ladder_dir_b ladder_amp ladder_am
 
 * ------------------------------------------------------------ cascode biases of the drives
 * Pulled to their off rails while the sensor is off, which stops the drives.
-xvpd   vp_casc vp_casc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6     $ Vsg 1.5 V, leaves 0.3 V on the source
-xvpi   vss vn_f sensor_en vp_casc g3_nsink w=2                                                 $ 10 uA
+* They carry about 2 pF of cascode gates; at 10 uA they slewed for 300 ns after
+* sensor_en, and the ladder sinks sampled a source current that was still
+* moving. At 40 uA they settle within the sinks' auto-zero.
+xvpd   vp_casc vp_casc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6     $ Vsg 1.5 V at 40 uA, leaves 0.3 V on the source
+xvpi   vss vn_f sensor_en vp_casc g3_nsink w=8                                                 $ 40 uA
 xvpo   vp_casc sensor_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xvnd   vn_casc vn_casc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ Vgs 1.0 V, leaves 0.3 V on the copier
-xvni   vdd vp_f sensor_en_b vn_casc g3_psource w=4                                             $ 10 uA
+xvnd   vn_casc vn_casc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6     $ Vgs 1.0 V at 40 uA, leaves 0.3 V on the copier
+xvni   vdd vp_f sensor_en_b vn_casc g3_psource w=16                                            $ 40 uA
 xvno   vn_casc sensor_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * ------------------------------------------------------------ slice cascode bias

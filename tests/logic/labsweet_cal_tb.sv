@@ -11,7 +11,9 @@ module labsweet_cal_tb;
     // -------------------------------------------------------------------------
 
     localparam real PERIOD       = 20.0;
-    localparam int  CAL_CYCLES   = 118;
+    localparam int  CAL_CYCLES   = 126;
+    localparam int  AZ_END       = 14;      // ladder_az falls
+    localparam int  SEARCH_FIRST = 16;      // first cycle of the first bit
     localparam int  WATCH_CYCLES = 150;
     localparam int  QUIET_CYCLES = 200;
     localparam int  WATCHDOG     = 40000;
@@ -134,7 +136,7 @@ module labsweet_cal_tb;
         return result;
     endfunction
 
-    // cycle 0 holds the cal_start edge, sensor_en rises in cycle 3, ladder_az falls in cycle 6
+    // cycle 0 holds the cal_start edge, sensor_en rises in cycle 3, ladder_az falls in cycle AZ_END
     function automatic logic [17:0] expected_outputs(input int cycle, input real crossing,
                                                     input logic [5:0] code_before,
                                                     input logic done_before);
@@ -143,10 +145,10 @@ module labsweet_cal_tb;
         logic [5:0] result;
         if (cycle < 3)
             return {2'b11, done_before, code_before, 2'b00, IDLE};
-        if (cycle < 8)
-            return {cycle < 6, 1'b1, 1'b0, 6'd32, 2'b11, SETTLE};
-        if (cycle < 116) begin
-            step     = cycle - 8;
+        if (cycle < SEARCH_FIRST)
+            return {cycle < AZ_END, 1'b1, 1'b0, 6'd32, 2'b11, SETTLE};
+        if (cycle < SEARCH_FIRST + 6 * 18) begin
+            step     = cycle - SEARCH_FIRST;
             position = 5 - step / 18;
             result   = partial_result(crossing, step / 18);
             return {1'b0, step % 18 < 2, 1'b0, result | (6'd1 << position), 2'b11,

@@ -90,7 +90,7 @@ The pins of the top cell `labsweet` are listed below.
 | enable | input | high runs the stage; low turns every bias off and resets the sequencer to code 32 |
 | cal_start | input | synchronised; a rising edge starts a calibration; a level held through reset, a pulse while disabled and a pulse during a calibration start nothing |
 | code[5:0] | output | auxiliary bias code, 32 after reset |
-| cal_done | output | high while the code is the result of a finished calibration, 118 clock cycles after the cal_start edge |
+| cal_done | output | high while the code is the result of a finished calibration, 126 clock cycles after the cal_start edge |
 
 The bias and the output level need 5 us after enable (4.9 us at ss_cold, 2.7 us at tt) to
 settle within 2 mV, and a calibration should start no earlier than 3 us after enable. The sequencer leaves reset on the third clk edge after enable rises.
