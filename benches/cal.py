@@ -37,7 +37,7 @@ def calibrate(vdd, cal_with_enable=False):
         # the level held from enable on must start nothing: no cal_done before the second pulse
         lines += [f"meas tran early_done max v(cal_done) from={stage.ENABLE_AT} to={start}", "print early_done"]
     lines += measure_lines(vdd, start, stop) + [".endc"]
-    log = bl.run_deck("cal_enable" if cal_with_enable else "cal", "\n".join(lines))
+    log = bl.run_deck("cal_enable" if cal_with_enable else "cal", "\n".join(lines), timeout=stage.TRANSIENT_TIMEOUT)
     found = bl.values(log, "")
     if cal_with_enable and found.get("early_done", vdd) > vdd / 2:
         raise bl.BenchError("cal_done rose from a cal_start level held through enable")

@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -28,7 +29,7 @@ def tone_run(name, vdd, tones_at, stop, extra_lines, cal_measure):
     if cal_measure:
         lines += cal.measure_lines(vdd, stage.WARM_CAL_AT, stop - 2e-9)
     lines += [f"wrdata {name}.txt v(rf_in) v(rf_out) @rsrc[i]", ".endc"]
-    log = bl.run_deck(name, "\n".join(lines))
+    log = bl.run_deck(name, "\n".join(lines), timeout=stage.TRANSIENT_TIMEOUT)
     return log, bl.workdir() / f"{name}.txt"
 
 
@@ -47,10 +48,19 @@ def run():
     stage.require_sequencer()
     _, vdd, _ = bl.corner()
 
-    # calibration, then the tones; the window is timed from cal_done
+    # calibration, then the tones; the window is timed from cal_done. The same
+    # tones with M3 off through its bias feed need no calibration, so that deck
+    # runs beside it, each ngspice on one thread.
     tones_at = stage.WARM_CAL_AT + (stage.CAL_CYCLES_MAX + 4) * stage.PERIOD
     stop = tones_at + SETTLE + WINDOW + 1e-9
-    log, path = tone_run("im3_cal", vdd, tones_at, stop, {"cal_at": stage.WARM_CAL_AT}, cal_measure=True)
+    stop_off = OFF_TONES_AT + SETTLE + WINDOW + 1e-9
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        calibrated_run = pool.submit(tone_run, "im3_cal", vdd, tones_at, stop, {"cal_at": stage.WARM_CAL_AT},
+                                     cal_measure=True)
+        off_run = pool.submit(tone_run, "im3_off", vdd, OFF_TONES_AT, stop_off, {"cal_at": 10.0, "aux_off": True},
+                              cal_measure=False)
+        log, path = calibrated_run.result()
+        _, path_off = off_run.result()
     found = bl.values(log, "")
     if "t_done" not in found:
         raise bl.BenchError("cal_done never rose, so the tones were not measured after a calibration")
@@ -59,10 +69,6 @@ def run():
     window_at = max(found["t_done"], tones_at) + SETTLE
     calibrated, pin = analyse(path, window_at)
 
-    # the same tones with M3 off through its bias feed, no calibration needed
-    stop_off = OFF_TONES_AT + SETTLE + WINDOW + 1e-9
-    _, path_off = tone_run("im3_off", vdd, OFF_TONES_AT, stop_off, {"cal_at": 10.0, "aux_off": True},
-                           cal_measure=False)
     reference, _ = analyse(path_off, OFF_TONES_AT + SETTLE)
 
     available = twotone.available_power_dbm(stage.tone_emf(), stage.RS)

@@ -34,31 +34,30 @@ attempts and their figures, and `doc/design_review.rst` the review findings.
 ## 1. Results
 
 The figures below come from single-bench runs of `signoff/labsweet.toml` (`signoff sim`,
-ds_core and g3_sensor extracted, the rest schematic), from one whole sign-off run on a clean
-clone that was stopped before it finished ("sign-off"), and from the recorded runs, as the
-last column names. A dash is a corner that was not run. The gain, S11 and NF of the
-sign-off run were taken before the regulator's capacitors were raised (14 pF on the
-bleeder's gate, 0.5 pF in its sense filter), which do not act in the band.
+ds_core and g3_sensor extracted, the rest schematic) and from the recorded runs, as the
+last column names. A dash is a corner that was not run.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|---|
-| voltage gain, pin to load, 0.3 to 2.4 GHz (dB) | >= 6 | 6.69 | 5.98 | 7.43 | 7.50 | sign-off ac; ff_cold signoff sim |
-| S11, 0.3 to 2.4 GHz (dB) | <= -7 | -8.71 | -6.24 | -8.21 | -12.15 | sign-off ac; ff_cold signoff sim |
-| NF, source at 290 K (dB) | <= 5.5 | 6.33 | 7.36 | 5.21 | - | sign-off noise |
+| voltage gain, pin to load, 0.3 to 2.4 GHz (dB) | >= 6 | 6.74 | 6.03 | 7.47 | 7.50 | signoff sim ac, extracted core and sensor |
+| S11, 0.3 to 2.4 GHz (dB) | <= -7 | -8.76 | -6.26 | -8.24 | -12.15 | signoff sim ac, extracted core and sensor |
+| NF, source at 290 K (dB) | <= 5.5 | 6.33 | 7.36 | 5.21 | 5.06 | signoff sim noise, extracted core and sensor |
 | least mu, 10 MHz to 20 GHz | >= 1 | 1.021 | 1.020 | 1.018 | 1.023 | stability bench's S-parameter deck, final regulator |
 | core gain on its own bench (dB) | >= 5.7 (own) | 6.79 | 6.07 | 7.51 | 7.55 | ds_core.toml, extracted |
 | IM3 improvement at the DC crossing, 2.0/2.1 GHz (dB) | >= 10 | 13.7 | 8.2 | 15.7 | - | im3_paths records, extracted core |
 | code steps over which the composite g3 falls | 0 | 0 | 0 | 0 | 0 | sweep, stand-alone |
 | composite g3 zero crossings, codes 0 to 63 | 1 | 1 | 1 | 1 | 1 | sweep, stand-alone |
 | sensor code from DC sweeps against the core's crossing (LSB) | <= 0.5 (own) | 0.878 | 1.11 | 0.81 | 0.15 | tt and ff_cold: signoff sim sweep, drawn sensor extracted; ss_hot, ss_cold: stand-alone, schematic sensor |
-| calibrated code against the core's crossing (LSB) | <= 1 | 22.4 | - | - | - | signoff sim cal (code 0) |
-| cycles from cal_start to cal_done | <= 128 | 118 | - | - | - | signoff sim cal |
+| calibrated code against the core's crossing (LSB) | <= 1 | 9.59 | 9.05 | 15.15 | 12.97 | signoff sim cal (codes 32, 32, 31, 34) |
+| cycles from cal_start to cal_done | <= 128 | 126 | 126 | 126 | 126 | signoff sim cal |
 | regulator phase margin (deg) | >= 45 (own) | 62.4 | 69.2 | 63.6 | 63.4 | signoff sim loop |
 | supply power, calibration idle (mW) | <= 25, tt | 22.86 | - | - | - | signoff sim power, warm start |
 
-The calibration in transient does not work with the re-cut sensor: it ends at code 0
-(design notes 3.11), so the IM3 improvement after calibration is near 1.5 dB, and the
-figures above for the improvement are those of the core at its DC crossing.
+The calibration in transient does not yet find the crossing: with the drawn sensor it
+ends at codes 31 to 34 against crossings at 21 to 46 (design notes 3.11 and 3.14: the
+sense node's resistance is about 0.4 kohm instead of 10 kohm, and the first bit is taken
+while the sensor's turn-on still moves the core's output), so the figures above for the
+improvement are those of the core at its DC crossing.
 
 The DS core and the g3 sensor are drawn (`layout/`), pass DRC and LVS in their own
 configurations (`signoff/ds_core.toml`, `signoff/g3_sensor.toml`), and every bench of
