@@ -58,45 +58,69 @@ logic_io       input buffers, switch drivers with both polarities, a 4 ns
 2.1 Sensor
 ----------
 
-Each sensor unit is a 1/12 slice of the whole core: three fingers of M1, eight
-of M2, two of the bleeder and 1/12 of M3, at the core's current densities and with the
-core's bias nodes. Only an exact slice reproduces the interaction at ``mid``,
-where the mid-node swing through the drain dependence of M1 and M3 adds as much
-g3 as M1's gate does. The main and auxiliary gates of the units are offset by
-ladders around vb_main and the sensor's own M3 replica, with steps
-d_m = k_m d and d_a = k_a d (d near 20 mV), so each unit sees the pin's share at
-each gate. Units at +1.5d (weight 1) and -0.5d (weight 3) feed node P, units at
-+0.5d (3) and -1.5d (1) feed the sense node N. The sum P - N cancels every term
-below the third and the fourth. Reversing the ladder current flips the odd
-terms. The decision quantity is
+Each sensor unit is a 1/12 slice of the whole core: three fingers of M1, three
+of M3 and five of M2, at the core's current densities and with the core's bias
+nodes. The bleeder is not sliced, because it sits at the core's output, where the
+slices' drains are held. Only an exact slice reproduces the interaction at
+``mid``, where the mid-node swing through the drain dependence of M1 and M3 adds
+as much g3 as M1's gate does. The core's DC g3 is defined once, at equal offsets
+at the two gates, and the sweep bench and the sensor both use that definition:
+the main and auxiliary gates of the units are offset by two equal ladders around
+vb_main and the sensor's own M3 replica (six copies of M3 on the DAC's second
+output), with a step d near 16 mV at tt. Units at +1.5d (weight 1) and -0.5d
+(weight 3) feed node P, units at +0.5d (3) and -1.5d (1) feed the sense node N.
+The sum P - N cancels every term below the third. Reversing the ladder current
+flips the odd terms. The decision quantity is
 
     Q = [V(+2d) - V(-2d)] - 2 [V(+d) - V(-d)]
 
 which removes every linear term, whatever the mismatch of the units.
 
+The slices' drains are held by common-gate native devices at olev, the output of
+a level replica: one more slice that draws its current through twelve copies of
+RL and a 1/12 copy of the bleeder on the core's own bleeder gate, so olev sits
+where the regulator holds the core's output, at every corner and code.
+
 2.2 Ladder drive
 ----------------
 
-Each ladder carries a constant current (about 30 uA) from a cascoded pfet source
-into its positive end. The sink is a cascoded current copier. While ladder_az is
-high (idle and the first settle cycles of a calibration) the center is opened
-and the copier is a diode, so the sink takes exactly the source's current. Any
-difference between source and sink would leave through the center and make the
-two halves unequal, which puts a g2 term of the composite into Q. The amplitude
-(d or 2d) is selected by tap switches, and the sign by the direction of the
-current, so the ladder current never changes during a calibration.
+Each ladder carries a constant current from two cascoded pfet sources into its
+positive end; in the d states the second source bypasses the ladder into the
+sink, so the sink always takes both. The sink is a cascoded current copier.
+While ladder_az is high (idle and cycles 3 to 13 of a calibration) the centre is
+opened and the copier is a diode through the ladder, so the sink takes exactly
+the sources' current. Any difference between source and sink would leave through
+the centre and make the two halves unequal, which puts a g2 term of the composite
+into Q. The drives' cascode biases run at 40 uA and their sources' reference is
+filtered by 2 kohm with 2 pF, so both have settled when the sinks sample (design
+notes 3.14). The amplitude (d or 2d) is selected by tap switches, and the sign by
+the direction of the current, so the ladder current never changes during a
+calibration.
 
 2.3 Sense node
 --------------
 
-P is a pfet diode mirrored into N one to one, so the even-order terms of the
-slices cancel in the sense current. A fixed 250 uA sink and the static mismatch
-are supplied by a pfet copier on N: it is a diode while sense_az is high
-(cycles 0 and 1 of every bit) and then holds its current, so only the
-ladder-dependent part of P - N flows into the 10 kohm sense resistor. The P
-diode and the copier are sized so that P and the sense node sit at the core's
-output level, because the cascodes of the units pass the drain voltage on to
-``mid`` and a slice at another drain voltage is no longer an exact slice.
+P is a pfet diode, through a level shift, mirrored into N one to one, so the
+even-order terms of the slices cancel in the sense current. A fixed 300 uA sink
+and the static mismatch are supplied by a pfet copier on N: it is a diode while
+sense_az is high (cycles 0 and 1 of every bit) and then holds its current, so
+only the ladder-dependent part of P - N flows into the sense node. The sense
+resistor is 10 kohm, but the mirror's output device, at about 4 mA, has an output
+conductance of 2.5 mS, so the node's resistance is about 0.4 kohm and one LSB
+moves Q by about 35 uV at tt. This is the calibration's open defect (see design
+notes, section 3.14): a cascoded mirror output that fits at 1.62 V is the fix not
+yet made.
+
+2.3.1 Expected code spread
+--------------------------
+
+From the kit's matching constants the sensed crossing spreads by about 1.13 LSB
+rms between parts (design notes 3.13), and the slices' thermal noise sets a floor
+near 1.1 LSB rms per decision even with integration (design review G1). Both are
+estimates, the second from ``.noise``; ngspice's transient is noiseless, so no
+simulated calibration shows either. In silicon the calibrated code would spread
+by about 1.6 LSB rms around the core's crossing once the defects above are
+mended.
 
 2.4 Comparator timing
 ---------------------
