@@ -312,3 +312,14 @@ on the design as it stood at that step; they are not the sign-off figures.
    starts 1.5 us later, once the code's step to its reset value has settled
    through the auxiliary feed. The enable start-up is recorded by ``cal.py
    --with-enable``, which keeps the cold start.
+
+5.6 The im3 bench ran past the sign-off's 30 minutes
+   With the drawn sensor every finger is a device once extracted (about 900
+   transistors in the sensor alone), and the whole-stage transient of a
+   calibration took 15 minutes at tt alone and 26 minutes when eight ran at once
+   (``signoff sim`` of cal and im3 at four corners together). The im3 bench ran
+   the calibration and then the auxiliary-off deck one after the other, and timed
+   out at all four corners in that run. The auxiliary-off deck needs no
+   calibration and now runs beside it, and the cal and im3 benches have 45
+   minutes (``minutes`` in ``signoff/labsweet.toml``, and the same for ngspice).
+   The whole CI therefore takes longer than 30 minutes on 8 cores.
