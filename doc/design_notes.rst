@@ -250,6 +250,13 @@ on the design as it stood at that step; they are not the sign-off figures.
    time constant is set by the 0.4 kohm), an ideal switch for the ladder sinks'
    auto-zero (no charge injection).
 
+   A probe of c, on the schematic with a and b: the sense node held at 1.38 V by
+   an ideal amplifier with 10 kohm of feedback (a virtual ground, so the mirror's
+   output conductance no longer divides the current). Q grew about twenty times,
+   but the +2d state alone stood about 2.4 uA from the other three, every bit was
+   kept and the code ended at 63. Not understood yet; it is the next step on the
+   sense node, before a real transimpedance stage is drawn.
+
 4. Comparator
 =============
 
