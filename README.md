@@ -45,6 +45,9 @@ last column names. A dash is a corner that was not run.
 | least mu, 10 MHz to 20 GHz | >= 1 | 1.021 | 1.020 | 1.018 | 1.023 | stability bench's S-parameter deck, final regulator |
 | core gain on its own bench (dB) | >= 5.7 (own) | 6.79 | 6.07 | 7.51 | 7.55 | ds_core.toml, extracted |
 | IM3 improvement at the DC crossing, 2.0/2.1 GHz (dB) | >= 10 | 13.7 | 8.2 | 15.7 | - | im3_paths records, extracted core |
+| IM3 after the calibration, 2.0/2.1 GHz, -25 dBm a tone (dBc) | <= -40 | -74.5 | -62.5 | -64.2 | -81.8 | signoff sim im3 |
+| IM3 improvement after the calibration (dB) | >= 10 | 10.5 | 3.17 | 5.18 | 16.6 | signoff sim im3 (codes 32, 32, 31, 34) |
+| tone gain after the calibration (dB) | >= 6 | 6.90 | 6.16 | 7.42 | 7.63 | signoff sim im3 |
 | code steps over which the composite g3 falls | 0 | 0 | 0 | 0 | 0 | sweep, stand-alone |
 | composite g3 zero crossings, codes 0 to 63 | 1 | 1 | 1 | 1 | 1 | sweep, stand-alone |
 | sensor code from DC sweeps against the core's crossing (LSB) | <= 0.5 (own) | 0.878 | 1.11 | 0.81 | 0.15 | tt and ff_cold: signoff sim sweep, drawn sensor extracted; ss_hot, ss_cold: stand-alone, schematic sensor |
@@ -56,8 +59,9 @@ last column names. A dash is a corner that was not run.
 The calibration in transient does not yet find the crossing: with the drawn sensor it
 ends at codes 31 to 34 against crossings at 21 to 46 (design notes 3.11 and 3.14: the
 sense node's resistance is about 0.4 kohm instead of 10 kohm, and the first bit is taken
-while the sensor's turn-on still moves the core's output), so the figures above for the
-improvement are those of the core at its DC crossing.
+while the sensor's turn-on still moves the core's output). The improvement after the
+calibration is that of those codes; the row at the DC crossing shows what the core gives
+at the code the sensor should find.
 
 The DS core and the g3 sensor are drawn (`layout/`), pass DRC and LVS in their own
 configurations (`signoff/ds_core.toml`, `signoff/g3_sensor.toml`), and every bench of
