@@ -34,8 +34,8 @@ attempts and their figures, and `doc/design_review.rst` the review findings.
 ## 1. Results
 
 The figures below come from single-bench runs of `signoff/labsweet.toml` (`signoff sim`,
-ds_core and g3_sensor extracted, the rest schematic) and from the recorded runs, as the
-last column names. A dash is a corner that was not run.
+ds_core and g3_sensor extracted, the rest schematic), from one whole sign-off run on a clean
+clone of this revision, and from the recorded runs, as the last column names. A dash is a corner that was not run.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,8 @@ last column names. A dash is a corner that was not run.
 | tone gain after the calibration (dB) | >= 6 | 6.90 | 6.16 | 7.42 | 7.63 | signoff sim im3 |
 | code steps over which the composite g3 falls | 0 | 0 | 0 | 0 | 0 | sweep, stand-alone |
 | composite g3 zero crossings, codes 0 to 63 | 1 | 1 | 1 | 1 | 1 | sweep, stand-alone |
-| sensor code from DC sweeps against the core's crossing (LSB) | <= 0.5 (own) | 0.878 | 1.11 | 0.81 | 0.15 | tt and ff_cold: signoff sim sweep, drawn sensor extracted; ss_hot, ss_cold: stand-alone, schematic sensor |
+| sensor code from DC sweeps against the core's crossing (LSB) | <= 0.5 (own) | 0.93 | 1.87 | 3.09 | 0.18 | whole sign-off run on a clean clone, drawn sensor extracted |
+| sensor code over 20 mismatch samples at tt (LSB) | <= 2 | 3.41 (6 of 20 outside) | - | - | - | same run |
 | calibrated code against the core's crossing (LSB) | <= 1 | 9.59 | 9.05 | 15.15 | 12.97 | signoff sim cal (codes 32, 32, 31, 34) |
 | cycles from cal_start to cal_done | <= 128 | 126 | 126 | 126 | 126 | signoff sim cal |
 | regulator phase margin (deg) | >= 45 (own) | 62.4 | 69.2 | 63.6 | 63.4 | signoff sim loop |
