@@ -257,6 +257,16 @@ on the design as it stood at that step; they are not the sign-off figures.
    kept and the code ended at 63. Not understood yet; it is the next step on the
    sense node, before a real transimpedance stage is drawn.
 
+3.15 The drawn blocks move the sensed crossing at ss_cold
+   The whole sign-off run on a clean clone of this revision gives the sensed
+   crossing 3.09 LSB from the core's at ss_cold, 1.87 at ss_hot, 0.93 at tt and
+   0.18 at ff_cold, on the extracted core and sensor. Stand-alone schematic
+   sweeps at ss_cold (``benches/sweep.py``) give 0.80 LSB with the sensor before
+   3.14 and 1.07 with it. The rest comes with the drawing: the extracted core
+   crosses at 46.15, the schematic core at 43.64, and the extracted sensor follows
+   to 43.05. The same sweeps print the sense node's resistance as 0.455 kohm, the
+   figure behind 3.14 c. Open; see the pending list.
+
 4. Comparator
 =============
 
