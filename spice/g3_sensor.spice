@@ -125,7 +125,8 @@ xmra6  iaux iaux vss vss sky130_fd_pr__nfet_01v8 w=360 l=0.2 nf=36 ad=52.2 as=55
 * level. The ladder sources' 8 pF of gate hangs on vp_f, and their turn-on with
 * sensor_en kicks it by 50 mV; behind 100 kohm it took 1 us to recover, and the
 * ladder amplitude drifted by 30 % through the first bits. 2 kohm settles it
-* within the settle cycles and still filters above 40 MHz.
+* within the settle cycles; with the gates on them the filters still roll off
+* from about 8 MHz (vp_f) and 30 MHz (vn_f), estimated from the sizes.
 xrfn   vn_unit vn_f vss sky130_fd_pr__res_high_po w=0.35 l=1.84                                 $ 2 kohm
 xcfn   vn_f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                            $ 2 pF
 xrfp   vp_unit vp_f vss sky130_fd_pr__res_high_po w=0.35 l=1.84                                 $ 2 kohm
