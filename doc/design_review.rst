@@ -73,8 +73,8 @@ C4   At 2 GHz the mid-node interaction sets the   major    Cut the 2 to 4 GHz mi
      IM3 minimum far above code 63                         calibration target
 C5   P and sense cannot track the core's output   major    Hold the slices' drains with a common-gate       own row sensor_nominal at every corner                fails at ss corners,
      level over corners (2.5 LSB at ff hot)                stage biased from a replica of the output                                                              pending
-C6   Sense node far below 10 kohm with plain      major    Cascode mirror and copier; size unit caps by     own rows sensor_noise, sensor_nominal                 open
-     mirror and copier                                     kT/C
+C6   Sense node far below 10 kohm with plain      major    Cascode mirror and copier; size unit caps by     own rows sensor_noise, sensor_nominal;                open: sweep prints
+     mirror and copier                                     kT/C                                             row cal_code_error                                    0.455 kohm
 C7   Two-amplitude fifth-order bias up to         minor    Smaller half unit in the trial, budget the       own row sensor_nominal                                met at tt (0.25 LSB)
      0.46 LSB                                              corner spread
 C8   Comparator pfet inputs at 0.25 V lack        minor    Far plates at 0 V or L 0.15 inputs               cal bench at ss_cold (row cal_code_error)             see the results table
