@@ -100,7 +100,7 @@ CAL_AT = 3.0e-6
 WARM_CAL_AT = 1.5e-6
 CAL_CYCLES_MAX = 128
 # The whole-stage transient with the drawn sensor (each finger a device once
-# extracted) took 15 to 26 minutes a corner when eight ran at once; the cal and
+# extracted) took 15 to 29 minutes a corner when eight ran at once; the cal and
 # im3 benches are given 45 minutes in signoff/labsweet.toml, and ngspice the same.
 TRANSIENT_TIMEOUT = 45 * 60
 CODE_PINS = [f"code{bit}" for bit in range(6)]
