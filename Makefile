@@ -8,7 +8,7 @@ RUNS    := build/run
 
 export LABSWEET_CORNER := $(CORNER)
 
-.PHONY: all cosim layout layout-png demo test pytest signoff pending records clean
+.PHONY: all cosim layout layout-png demo test pytest signoff pending records records-cal clean
 
 all: cosim
 
@@ -74,6 +74,14 @@ records: cosim layout
 	  > doc/records/cal_enable_$(CORNER).txt
 	signoff extract signoff/ds_core.toml ds_core
 	LABSWEET_EXTRACTED=1 LABSWEET_RUN=$(RUNS)/im3_paths_$(CORNER) $(PYTHON) benches/im3_paths.py --out doc/records
+
+# The calibration's code against time at one corner, drawn blocks extracted
+records-cal: cosim layout
+	mkdir -p doc/records
+	signoff extract signoff/ds_core.toml ds_core
+	signoff extract signoff/g3_sensor.toml g3_sensor
+	LABSWEET_EXTRACTED=1 LABSWEET_RUN=$(RUNS)/cal_trace_$(CORNER) $(PYTHON) benches/cal.py \
+	  --trace doc/records/cal_trace_$(CORNER).txt
 
 clean:
 	rm -rf build

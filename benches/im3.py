@@ -14,14 +14,16 @@ from labsweet import twotone, waveform  # noqa: E402
 
 SETTLE = 10e-9        # tones settle before the window opens
 WINDOW = 20e-9        # two periods of the 100 MHz tone spacing
-STEP = 5e-12          # time step held in the window
+# Held only in the window: breakpoints every 5 ps from the tones' start made
+# ngspice cut each interval again, and took 2.5 times as long for 0.01 dB.
+STEP = 10e-12
 OFF_TONES_AT = 0.3e-6   # warm start: the level is settled from the operating point
 POWER_TOLERANCE = 0.05  # dB, resampling error on the delivered power
 
 
 def tone_run(name, vdd, tones_at, stop, extra_lines, cal_measure):
     lines = stage.top_lines(vdd, tones_at=tones_at, warm=True, **extra_lines)
-    lines += stage.dense_steps(tones_at, stop, STEP)
+    lines += stage.dense_steps(tones_at + SETTLE, stop, STEP)
     lines += [".save v(rf_in) v(rf_out) @rsrc[i] v(cal_start) v(cal_done) "
               + " ".join(f"v(code{bit})" for bit in range(6)),
               ".control", "set num_threads=1", "set numdgt=10", "set wr_singlescale", "set wr_vecnames",

@@ -40,7 +40,8 @@ def core_lines(vdd):
              "vsense_sink iaux_sense 0 0.6",
              "xrep 0 iaux_core vb_aux aux_replica",
              "raoff vb_aux 0 1e12",
-             "vpm vbm_core vb_main 0", "vpa vba_core vb_aux 0",
+             # the auxiliary gate's offset follows the main one's: equal gate offsets
+             "vpm vbm_core vb_main 0", "epa vba_core vb_aux vbm_core vb_main 1",
              "xcore vdd 0 rf_in rf_out vbm_core vb_casc vba_core vb_bleed out ds_core",
              "rload rf_out 0 200", "cload rf_out 0 150f",
              "rhold out hold 1e12", "vhold hold 0 0"]
@@ -55,19 +56,21 @@ def dc_crossing(vdd, workdir_tag, codes=CODES):
     lines = core_lines(vdd) + ["rsrc rf_in 0 50", ".control", "set num_threads=1", "set numdgt=12",
                                "option reltol=1e-5 abstol=1e-13 vntol=1e-8 itl1=300 itl2=300 rshunt=1e12",
                                bl.set_logic("trial_b", 1, vdd), bl.set_logic("trial", 0, vdd)]
+    # one DC sweep a code, each point starting from the last: a cold operating
+    # point at every offset cost five times as long and gave the same g3
     for code in codes:
         lines += bl.set_code(code, vdd)
-        lines += ["alter rhold=1e12", "op", "let vq = v(out)", "alter vhold dc = vq", "alter rhold = 1e-3"]
-        for index, offset in enumerate(offsets):
-            lines += [f"alter vpm dc={offset:.6e}", f"alter vpa dc={offset:.6e}", "op",
-                      f"let i_{code}_{index} = -i(vhold)", f"print i_{code}_{index}"]
-        lines += ["alter vpm dc=0", "alter vpa dc=0"]
+        lines += ["alter rhold=1e12", "op", "let vq = v(out)", "alter vhold dc = vq", "alter rhold = 1e-3",
+                  f"dc vpm {-SPAN} {SPAN + STEP / 4} {STEP}", "let icore = -i(vhold)",
+                  f"wrdata dc_{workdir_tag}_{code}.txt icore", "destroy all"]
     lines.append(".endc")
-    found = bl.values(bl.run_deck(f"dc_{workdir_tag}", "\n".join(lines)), "")
+    bl.run_deck(f"dc_{workdir_tag}", "\n".join(lines))
     g3 = []
     for code in codes:
-        current = np.array([found[f"i_{code}_{index}"] for index in range(len(offsets))])
-        g3.append(np.polyfit(offsets, current, 5)[-4])
+        data = np.loadtxt(bl.workdir() / f"dc_{workdir_tag}_{code}.txt", ndmin=2)
+        if data.shape != (len(offsets), 2) or np.max(np.abs(data[:, 0] - offsets)) > STEP / 100:
+            raise bl.BenchError(f"the g3 sweep at code {code} is not the {len(offsets)} offsets asked for")
+        g3.append(np.polyfit(data[:, 0], data[:, 1], 5)[-4])
     return np.array(g3)
 
 

@@ -116,7 +116,8 @@ def top_lines(vdd, cal_at=CAL_AT, cal_with_enable=False, second_cal_at=None, ton
               aux_off=False, terminate=True, warm=False):
     """labsweet with real clock, enable and cal_start edges, loads on every pin."""
     require_sequencer()
-    lines = [f".include {bl.SPICE / 'labsweet_analog.spice'}", f".include {bl.SPICE / 'labsweet.spice'}",
+    # KLU: the same waveforms as the default solver, a third less time (not for .noise)
+    lines = [".options klu", f".include {bl.SPICE / 'labsweet_analog.spice'}", f".include {bl.SPICE / 'labsweet.spice'}",
              f'.model labsweet_cal_sim d_cosim simulation="{SEQUENCER}" delay=100p',
              f"vdd vdd 0 {vdd}", "iref vdd iref 20u",
              f"vclk clk_src 0 pulse(0 {vdd} {PERIOD / 2} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD})",

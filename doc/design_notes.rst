@@ -340,3 +340,33 @@ on the design as it stood at that step; they are not the sign-off figures.
    calibration and now runs beside it, and the cal and im3 benches have 45
    minutes (``minutes`` in ``signoff/labsweet.toml``, and the same for ngspice).
    The whole CI therefore takes longer than 30 minutes on 8 cores.
+
+5.7 The whole CI took an hour on 8 cores
+   The clean-clone run took 3746 s. Three costs stood out, each measured at tt
+   with the drawn core and sensor extracted and nothing else running. The
+   small-signal and calibration benches found the core's crossing with a cold
+   operating point at each of the 13 gate offsets of 64 codes, which took 4.1
+   minutes of the ac bench's 4.4. One DC sweep a code, each point starting from
+   the last, gives the same g3 to 1e-4 of its value and the same code, and the
+   ac bench now takes 1.2 minutes. The whole-stage transients spent 73 % of
+   their time loading the devices (about 1400 transistors once the fingers are
+   extracted, 9372 equations); KLU gave the same idle power to eight digits in
+   179 s against 263 s with the default solver. The im3 bench held a 5 ps step
+   from the tones' start with a breakpoint every 5 ps, and ngspice divided each
+   interval again after each breakpoint: the auxiliary-off deck took 550 s.
+   Held at 10 ps in the window only, it takes 220 s and gives -63.97 dBc against
+   -63.98 dBc (20 ps everywhere gave -64.12 dBc).
+
+5.8 IM3 near -75 dBc is at the two-tone window's floor
+   With the step held in the window only, the im3 bench at tt gave -72.07 dBc
+   after the calibration (code 32) against -74.48 dBc before, and the
+   improvement 8.1 dB against 10.5 dB, while the auxiliary-off figure moved by
+   0.01 dB. The same tones on the stage held warm at code 32 (the im3_off deck
+   with the auxiliary device on) give -72.73, -72.12, -72.60 and -75.92 dBc as
+   the 20 ns window starts 6, 8, 10 and 11 ns after the tones, and the bins at
+   1.95, 2.05 and 2.15 GHz, where a periodic response has nothing, stand 73 to
+   91 dB under the tones. The tones are still settling, and their leakage sets a
+   floor near -75 dBc. The rows on IM3 itself (-40 and -45 dBc) are far above it,
+   but an improvement figure of 8 to 12 dB at tt is within it. A longer settle
+   or a tapered window over 40 ns would lower the floor and double the window's
+   cost; neither is made yet.
