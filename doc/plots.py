@@ -1,8 +1,8 @@
 # ==========================================================================
 # plots.py    Datasheet plots from sign-off runs and records
 # ==========================================================================
-"""Writes doc/img/im3_code.png from the records of `make records` at tt, ss_hot
-and ss_cold. Run from the repository root."""
+"""Writes the datasheet's plots in doc/img from the committed records in
+doc/records. Run from the repository root."""
 
 import sys
 from pathlib import Path
@@ -41,7 +41,29 @@ def im3_against_code():
     figure.savefig(IMAGES / "im3_code.png")
 
 
+def calibration_trace():
+    """Code against time in one calibration, from cal.py --trace."""
+    path = ROOT / "doc" / "records" / "cal_trace_tt.txt"
+    rows = np.loadtxt(path, comments="#", ndmin=2)
+    time, start, done, code = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3]
+    figure, axis = plt.subplots(figsize=(5.5, 3.0), dpi=110)
+    axis.step(np.append(time, time[-1] + 0.2), np.append(code, code[-1]), where="post", color="C0")
+    for marker, level, label in ((start, "C2", "cal_start"), (done, "C3", "cal_done")):
+        rises = time[1:][(marker[1:] > 0) & (marker[:-1] == 0)]
+        for rise in rises:
+            axis.axvline(rise, color=level, linestyle=":", linewidth=1)
+            axis.text(rise, 66, label, color=level, fontsize=7, ha="center")
+    axis.set_ylim(-2, 70)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("code")
+    axis.set_title("Code during one calibration at tt, drawn core and sensor extracted (cal.py --trace)",
+                   fontsize=8)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "cal_trace.png")
+
+
 if __name__ == "__main__":
     IMAGES.mkdir(parents=True, exist_ok=True)
     im3_against_code()
+    calibration_trace()
     sys.exit(0)
