@@ -8,7 +8,7 @@ RUNS    := build/run
 
 export LABSWEET_CORNER := $(CORNER)
 
-.PHONY: all cosim layout layout-png demo test pytest signoff pending records records-cal clean
+.PHONY: all cosim layout layout-png demo test pytest signoff pending records records-cal records-model clean
 
 all: cosim
 
@@ -82,6 +82,12 @@ records-cal: cosim layout
 	signoff extract signoff/g3_sensor.toml g3_sensor
 	LABSWEET_EXTRACTED=1 LABSWEET_RUN=$(RUNS)/cal_trace_$(CORNER) $(PYTHON) benches/cal.py \
 	  --trace doc/records/cal_trace_$(CORNER).txt
+
+# The model's long records at one corner, the drawn core extracted
+records-model: layout
+	mkdir -p doc/records
+	signoff extract signoff/ds_core.toml ds_core
+	LABSWEET_EXTRACTED=1 LABSWEET_RUN=$(RUNS)/model_$(CORNER) $(PYTHON) benches/model.py --records doc/records
 
 clean:
 	rm -rf build
