@@ -16,7 +16,7 @@ CROSSINGS = ["ss_cold", "ff_hot_low", "ss_hot_lowrc", "ff_cold_highrc"]
 
 # block: the bench that exercises it soonest
 BENCHES = {
-    "ds_core, bias":          ["benches/ac.py"],
+    "ds_core, bias":          ["ac"],
     "out_reg":                ["loop"],
     "g3_sensor, aux_dac, aux_replica": ["benches/sweep.py"],
     "comparator, logic_io":   ["benches/cal.py"],
@@ -30,6 +30,24 @@ def loop_deck(corner):
     body = [line for line in text[1:] if line.strip().lower() != ".end"]
     log = bl.run_deck(f"loop_{corner}", "\n".join(body))
     return {key: value for key, value in bl.values(log, "").items() if key in ("pm_deg", "ugf_hz", "loop_dc_db")}
+
+
+def plain_deck(name, corner, folder):
+    """A plain bench deck and its post script, stand-alone with the kit's models at the corner."""
+    os.environ["LABSWEET_CORNER"] = corner
+    text = (bl.ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    body = "\n".join(line for line in text[1:] if line.strip().lower() != ".end")
+    for folder_name in ("spice", "benches"):
+        body = body.replace(f".include {folder_name}/", f".include {bl.ROOT / folder_name}/")
+    # the post script reads the deck's log as run.log
+    found = bl.values(bl.run_deck("run", body), "")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner)
+    result = subprocess.run([sys.executable, f"benches/{name}_post.py"], cwd=bl.ROOT, env=environment,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        return {"failed": result.stderr.strip().splitlines()[-1] if result.stderr.strip() else "exit 1"}
+    found.update(bl.values(result.stdout, ""))
+    return found
 
 
 def script(path, corner, folder):
@@ -56,7 +74,12 @@ def run():
                 folder.mkdir(parents=True, exist_ok=True)
                 os.environ["LABSWEET_RUN"] = str(folder)
                 try:
-                    found = loop_deck(corner) if bench == "loop" else script(bench, corner, folder)
+                    if bench == "loop":
+                        found = loop_deck(corner)
+                    elif bench == "ac":
+                        found = plain_deck(bench, corner, folder)
+                    else:
+                        found = script(bench, corner, folder)
                 except bl.BenchError as exc:
                     found = {"failed": str(exc)}
                 text = ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"

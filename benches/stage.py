@@ -17,51 +17,11 @@ TONE_DBM = -25.0                    # available power per tone
 RS = 50.0
 BAND = (0.3e9, 2.4e9)               # gain, S11 and NF
 
-ANALOG_CONTROLS = (["en", "en_b", "sensor_en", "sensor_en_b"]
-                   + [f"code{b}" for b in range(6)] + [f"code{b}_b" for b in range(6)]
-                   + ["trial", "trial_b", "ladder_amp", "ladder_amp_b", "ladder_dir", "ladder_dir_b",
-                      "sense_az", "sense_az_b", "ladder_az", "ladder_az_b", "rst_p", "rst_p_b",
-                      "samp_c", "samp_c_b", "rst_n", "rst_n_b", "samp_2c", "samp_2c_b", "latch", "latch_b"])
-
 
 def tone_emf():
     """Peak EMF of one tone for its available power from 50 ohm."""
     power = 1e-3 * 10 ** (TONE_DBM / 10)
     return math.sqrt(8 * RS * power)
-
-
-def static_analog(vdd, code):
-    """labsweet_analog with its controls held at a code, sensor idle."""
-    levels = {name: 0 for name in ANALOG_CONTROLS}
-    levels.update({"en": 1, "sensor_en_b": 1, "trial_b": 1, "ladder_amp_b": 1, "ladder_dir_b": 1,
-                   "sense_az": 1, "ladder_az": 1, "rst_p": 1, "samp_c_b": 1, "rst_n": 1,
-                   "samp_2c_b": 1, "latch_b": 1})
-    for bit in range(6):
-        levels[f"code{bit}"] = (code >> bit) & 1
-        levels[f"code{bit}_b"] = 1 - levels[f"code{bit}"]
-    lines = ["iref vdd iref 20u"]
-    for name in ANALOG_CONTROLS:
-        lines += [f"v_{name} {name}_drv 0 {vdd if levels[name] else 0}", f"r_{name} {name}_drv {name} 1000"]
-    lines.append("xdut vdd 0 rf_in rf_out iref " + " ".join(ANALOG_CONTROLS) + " decision labsweet_analog")
-    lines.append("cdec decision 0 5f")
-    return lines
-
-
-def includes_top():
-    return [f".include {bl.SPICE / 'labsweet_analog.spice'}"]
-
-
-def static_stage(vdd, code):
-    """The analog top level on its supply, held at a code."""
-    return includes_top() + [f"vdd vdd 0 {vdd}"] + static_analog(vdd, code)
-
-
-def driven_stage(vdd, load_noise=True):
-    """The analog top level at the crossing code, from a 50 ohm AC source into the mixer's load."""
-    code = code_at_crossing(vdd)
-    load = "rload rf_out 0 200" if load_noise else "rload rf_out 0 200 noisy=0"
-    lines = static_stage(vdd, code) + ["vsrc emf 0 dc 0 ac 1", f"rsrc emf rf_in {RS:g}", load, "cload rf_out 0 150f"]
-    return code, lines
 
 
 def core_crossing(vdd):
@@ -78,7 +38,7 @@ def core_crossing(vdd):
 
 
 def code_at_crossing(vdd):
-    """The code nearest the core's DC g3 crossing, for the small-signal benches."""
+    """The code nearest the core's DC g3 crossing."""
     points, _, _, _ = core_crossing(vdd)
     if not points:
         print("note: the core has no g3 crossing within codes 0 to 63; code 63 is used")

@@ -370,3 +370,14 @@ on the design as it stood at that step; they are not the sign-off figures.
    but an improvement figure of 8 to 12 dB at tt is within it. A longer settle
    or a tapered window over 40 ns would lower the floor and double the window's
    cost; neither is made yet.
+
+5.9 The plain small-signal decks search with the stage in the circuit
+   The ac, noise, stability and power benches are plain decks. The first three
+   find the crossing code in ngspice's control language (``crossing.inc``): a
+   bisection over the codes, eight DC sweeps of the core fixture at tt, with g3
+   taken as a fixed weighting of the 13 held currents that equals the
+   fifth-order fit's cubic coefficient. The stage stays in the same deck, and
+   with it powered one operating point of the search took 30 s at tt. The
+   include therefore powers the stage down for the search and resets the deck
+   after it. The decks give the Python benches' figures to the last digit at tt
+   and take about two minutes against one.

@@ -104,8 +104,9 @@ F3   The printed pin power exceeds the            major    Delivered power from 
      available power                                       source current, beside the available power       in both tone orders, reversed current, NaN input)     both
 F4   The sequencer's reset is released            minor    Asynchronous assertion, release through two      logic testbench (enable released at ten clock         passes
      asynchronously                                        flops                                            phases, down to 1 ps from an edge); reset test
-F5   Wire loads drawn as MIM capacitors;          minor    Plain capacitors at the MIM's tt value; the      reading the netlists; every bench runs under          first half done; benches
-     benches built as strings                              benches as plain decks are not done yet          ``signoff run``                                       as decks open
+F5   Wire loads drawn as MIM capacitors;          minor    Plain capacitors at the MIM's tt value; ac,      reading the netlists; the four decks under ``signoff  done; cal, im3, sweep
+     benches built as strings                              noise, stability and power are plain decks with  sim`` at tt gave the Python benches' figures;         and model stay command
+                                                           the crossing search in ``crossing.inc``          tests/test_crossing.py (the g3 weights)               benches (searches)
 ==== ============================================ ======== ================================================ ===================================================== ==========================
 
 5. Findings on the revised plan

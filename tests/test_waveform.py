@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from labsweet.waveform import check_span, read_wrdata, select_band
+from labsweet.waveform import check_span, read_wrdata, select_band, window_average
 
 CASES = Path(__file__).parent / "cases"
 
@@ -146,3 +146,29 @@ def test_band_coverage():
     np.testing.assert_array_equal(select_band(frequency, 3e8, 2.4e9), [False, True, True, True, False])
     with pytest.raises(ValueError, match="does not cover"):
         select_band(frequency, 3e8, 4e9)
+
+
+# ------------------------------------------------------------------ window average
+def test_window_average_of_a_ramp_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    # ends at 0.5 and 3.5 fall between samples: mean of 2t + 1 over them is 5
+    assert window_average(time, 2 * time + 1, 0.5, 3.5) == pytest.approx(5.0, rel=1e-12)
+
+
+def test_window_average_uneven_steps():
+    time = np.array([0.0, 0.1, 0.15, 0.4, 1.0, 1.7, 2.0])
+    values = np.sin(time)
+    expected = (np.cos(0.2) - np.cos(1.8)) / 1.6
+    assert window_average(time, values, 0.2, 1.8) == pytest.approx(expected, rel=0.05)
+    dense = np.linspace(0, 2, 20001)
+    assert window_average(dense, np.sin(dense), 0.2, 1.8) == pytest.approx(expected, rel=1e-7)
+
+
+def test_window_average_refuses_short_data_and_nan():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError, match="shorter than the window"):
+        window_average(time, np.ones(11), 0.5e-6, 1.2e-6)
+    values = np.ones(11)
+    values[4] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        window_average(time, values, 0.0, 1e-6)

@@ -256,3 +256,23 @@ def select_band(
     if not mask.any():
         raise ValueError(f"no sweep point inside {low:.6g} to {high:.6g} Hz")
     return mask
+
+
+# ------------------------------------------------------------------ window average
+def window_average(scale: np.ndarray, values: np.ndarray, start: float, stop: float) -> float:
+    """Mean over [start, stop] by the trapezoidal rule, the ends interpolated linearly."""
+    scale = np.asarray(scale, dtype=float)
+    values = np.asarray(values)
+    if np.iscomplexobj(values):
+        raise ValueError("window average needs a real vector")
+    values = values.astype(float)
+    if scale.shape != values.shape:
+        raise ValueError("scale and values differ in length")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values hold NaN or infinite entries")
+    check_scale(scale)
+    check_span(scale, start, stop)
+    inside = (scale > start) & (scale < stop)
+    points = np.concatenate(([start], scale[inside], [stop]))
+    samples = np.interp(points, scale, values)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2 / (stop - start))

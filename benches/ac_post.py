@@ -1,0 +1,52 @@
+# ==========================================================================
+# ac_post.py    Gain and S11 from the ac deck's vectors
+# ==========================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import benchlib as bl  # noqa: E402
+import stage  # noqa: E402
+from labsweet import sparams, waveform  # noqa: E402
+
+
+def run_folder():
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise bl.BenchError("SIGNOFF_DIR is not set; run the deck through signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    log = folder / "run.log"
+    if not log.is_file():
+        raise bl.BenchError(f"{log} is missing")
+    failed = [line.strip() for line in log.read_text().splitlines() if bl.LOAD_FAILURES.search(line)]
+    if failed:
+        raise bl.BenchError("ngspice did not load everything: " + "; ".join(failed[:5]))
+    return folder
+
+
+def run():
+    table = waveform.read_wrdata(run_folder() / "ac.txt", complex_default=True)
+    frequency = table.frequency
+    band = waveform.select_band(frequency, *stage.BAND)
+    if band.sum() < 10:
+        raise bl.BenchError("too few AC points in the band")
+
+    gain_db = 20 * np.log10(np.abs(table.column("gain")[band]))
+    s11 = sparams.s11_from_voltages(table.column("pin")[band], 1.0)
+    s11_db, s11_frequency = sparams.s11_max_db(frequency[band], s11)
+
+    bl.figure("gain_min_db", gain_db.min())
+    bl.figure("gain_0g3_db", gain_db[0])
+    bl.figure("s11_max_db", s11_db)
+    bl.figure("s11_max_ghz", s11_frequency / 1e9)
+
+
+if __name__ == "__main__":
+    try:
+        run()
+    except (bl.BenchError, OSError, ValueError) as exc:
+        print(f"ac_post: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,88 @@
+Labsweet stage: two-port S-parameters at the core's g3 crossing
+* ==========================================================================
+* stability.sp    Two-port S-parameters for the mu factor
+* ==========================================================================
+
+.options klu
+.include spice/labsweet_analog.spice
+.include benches/crossing.inc
+
+* ------------------------------------------------------------ supply and reference
+vdd            vdd              0            {vdd}
+iref           vdd              iref         20u
+
+* ------------------------------------------------------------ enable and DAC mode
+* Each static control is tied to its rail through 1 kohm.
+r_en           vdd              en           1000
+r_en_b         0                en_b         1000
+r_sensor_en    0                sensor_en    1000
+r_sensor_en_b  vdd              sensor_en_b  1000
+r_trial        0                trial        1000
+r_trial_b      vdd              trial_b      1000
+
+* ------------------------------------------------------------ code, set by the search
+v_code0        code0_drv        0            0
+r_code0        code0_drv        code0        1000
+v_code0_b      code0_b_drv      0            0
+r_code0_b      code0_b_drv      code0_b      1000
+v_code1        code1_drv        0            0
+r_code1        code1_drv        code1        1000
+v_code1_b      code1_b_drv      0            0
+r_code1_b      code1_b_drv      code1_b      1000
+v_code2        code2_drv        0            0
+r_code2        code2_drv        code2        1000
+v_code2_b      code2_b_drv      0            0
+r_code2_b      code2_b_drv      code2_b      1000
+v_code3        code3_drv        0            0
+r_code3        code3_drv        code3        1000
+v_code3_b      code3_b_drv      0            0
+r_code3_b      code3_b_drv      code3_b      1000
+v_code4        code4_drv        0            0
+r_code4        code4_drv        code4        1000
+v_code4_b      code4_b_drv      0            0
+r_code4_b      code4_b_drv      code4_b      1000
+v_code5        code5_drv        0            0
+r_code5        code5_drv        code5        1000
+v_code5_b      code5_b_drv      0            0
+r_code5_b      code5_b_drv      code5_b      1000
+
+* ------------------------------------------------------------ sensor and comparator idle
+r_ladder_amp   0                ladder_amp   1000
+r_ladder_amp_b vdd              ladder_amp_b 1000
+r_ladder_dir   0                ladder_dir   1000
+r_ladder_dir_b vdd              ladder_dir_b 1000
+r_sense_az     vdd              sense_az     1000
+r_sense_az_b   0                sense_az_b   1000
+r_ladder_az    vdd              ladder_az    1000
+r_ladder_az_b  0                ladder_az_b  1000
+r_rst_p        vdd              rst_p        1000
+r_rst_p_b      0                rst_p_b      1000
+r_samp_c       0                samp_c       1000
+r_samp_c_b     vdd              samp_c_b     1000
+r_rst_n        vdd              rst_n        1000
+r_rst_n_b      0                rst_n_b      1000
+r_samp_2c      0                samp_2c      1000
+r_samp_2c_b    vdd              samp_2c_b    1000
+r_latch        0                latch        1000
+r_latch_b      vdd              latch_b      1000
+
+* ------------------------------------------------------------ stage
+xdut vdd 0 rf_in rf_out iref en en_b sensor_en sensor_en_b
++ code0 code1 code2 code3 code4 code5 code0_b code1_b code2_b code3_b code4_b code5_b
++ trial trial_b ladder_amp ladder_amp_b ladder_dir ladder_dir_b sense_az sense_az_b ladder_az ladder_az_b
++ rst_p rst_p_b samp_c samp_c_b rst_n rst_n_b samp_2c samp_2c_b latch latch_b decision labsweet_analog
+cdec           decision         0            5f
+
+* ------------------------------------------------------------ ports
+vport1         rf_in            0            dc 0 ac 1 portnum 1 z0 50
+vport2         rf_out           0            dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+sp dec 25 10e6 25e9
+wrdata sp.txt S_1_1 S_1_2 S_2_1 S_2_2
+.endc
+
+.end
