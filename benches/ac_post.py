@@ -2,7 +2,6 @@
 # ac_post.py    Gain and S11 from the ac deck's vectors
 # ==========================================================================
 
-import os
 import sys
 from pathlib import Path
 
@@ -14,21 +13,9 @@ import stage  # noqa: E402
 from labsweet import sparams, waveform  # noqa: E402
 
 
-def run_folder():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise bl.BenchError("SIGNOFF_DIR is not set; run the deck through signoff")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    log = folder / "run.log"
-    if not log.is_file():
-        raise bl.BenchError(f"{log} is missing")
-    failed = [line.strip() for line in log.read_text().splitlines() if bl.LOAD_FAILURES.search(line)]
-    if failed:
-        raise bl.BenchError("ngspice did not load everything: " + "; ".join(failed[:5]))
-    return folder
-
 
 def run():
-    table = waveform.read_wrdata(run_folder() / "ac.txt", complex_default=True)
+    table = waveform.read_wrdata(bl.deck_folder() / "ac.txt", complex_default=True)
     frequency = table.frequency
     band = waveform.select_band(frequency, *stage.BAND)
     if band.sum() < 10:
@@ -45,8 +32,4 @@ def run():
 
 
 if __name__ == "__main__":
-    try:
-        run()
-    except (bl.BenchError, OSError, ValueError) as exc:
-        print(f"ac_post: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bl.post_main(run, "ac_post")

@@ -191,6 +191,29 @@ def set_code(code, vdd, suffix=""):
     return lines
 
 
+def deck_folder():
+    """The folder of the plain deck that a post script reads, once its log shows every load."""
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise BenchError("SIGNOFF_DIR is not set; run the deck through signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    log = folder / "run.log"
+    if not log.is_file():
+        raise BenchError(f"{log} is missing")
+    failed = [line.strip() for line in log.read_text().splitlines() if LOAD_FAILURES.search(line)]
+    if failed:
+        raise BenchError("ngspice did not load everything: " + "; ".join(failed[:5]))
+    return folder
+
+
+def post_main(function, name):
+    """Run a post script; a missing, short or garbled vector file fails it."""
+    try:
+        function()
+    except (BenchError, OSError, ValueError) as exc:
+        print(f"{name}: {exc}", file=sys.stderr)
+        sys.exit(1)
+
+
 def main(function):
     try:
         function()

@@ -2,7 +2,6 @@
 # noise_post.py    Noise figure from the noise deck's vectors
 # ==========================================================================
 
-import os
 import sys
 from pathlib import Path
 
@@ -14,22 +13,10 @@ import stage  # noqa: E402
 from labsweet import noise, waveform  # noqa: E402
 
 
-def run_folder():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise bl.BenchError("SIGNOFF_DIR is not set; run the deck through signoff")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    log = folder / "run.log"
-    if not log.is_file():
-        raise bl.BenchError(f"{log} is missing")
-    failed = [line.strip() for line in log.read_text().splitlines() if bl.LOAD_FAILURES.search(line)]
-    if failed:
-        raise bl.BenchError("ngspice did not load everything: " + "; ".join(failed[:5]))
-    return folder
-
 
 def run():
     _, _, temp = bl.corner()
-    table = waveform.read_wrdata(run_folder() / "noise.txt")
+    table = waveform.read_wrdata(bl.deck_folder() / "noise.txt")
     table.require_span(*stage.BAND)
     inoise = table.real_column("inoise_spectrum")
     if len(inoise) < 20:
@@ -44,8 +31,4 @@ def run():
 
 
 if __name__ == "__main__":
-    try:
-        run()
-    except (bl.BenchError, OSError, ValueError) as exc:
-        print(f"noise_post: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bl.post_main(run, "noise_post")

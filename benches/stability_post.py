@@ -2,7 +2,6 @@
 # stability_post.py    Least mu factor from the stability deck's S-parameters
 # ==========================================================================
 
-import os
 import sys
 from pathlib import Path
 
@@ -13,21 +12,9 @@ from labsweet import sparams, waveform  # noqa: E402
 BAND = (10e6, 20e9)
 
 
-def run_folder():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise bl.BenchError("SIGNOFF_DIR is not set; run the deck through signoff")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    log = folder / "run.log"
-    if not log.is_file():
-        raise bl.BenchError(f"{log} is missing")
-    failed = [line.strip() for line in log.read_text().splitlines() if bl.LOAD_FAILURES.search(line)]
-    if failed:
-        raise bl.BenchError("ngspice did not load everything: " + "; ".join(failed[:5]))
-    return folder
-
 
 def run():
-    table = waveform.read_wrdata(run_folder() / "sp.txt", complex_default=True)
+    table = waveform.read_wrdata(bl.deck_folder() / "sp.txt", complex_default=True)
     if len(table.frequency) < 50:
         raise bl.BenchError("too few S-parameter points")
     matrix = sparams.two_port(table.column("S_1_1"), table.column("S_1_2"),
@@ -39,8 +26,4 @@ def run():
 
 
 if __name__ == "__main__":
-    try:
-        run()
-    except (bl.BenchError, OSError, ValueError) as exc:
-        print(f"stability_post: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bl.post_main(run, "stability_post")

@@ -102,9 +102,9 @@ settle within 2 mV, and a calibration should start no earlier than 3 us after en
 ## 3. Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
-Yosys, GNU make, g++, Python 3 with numpy, scipy, scikit-rf (used by one test
-that cross-checks the S-parameter conversions) and pytest, and a Python with the
-klayout module ($PYTHON_EXE) for the layout scripts. The sign-off tool
+Yosys with read_slang, OpenROAD-flow-scripts for sky130hd (at $FLOW_HOME, for the
+sequencer's flow bench), GNU make, g++, Python 3 with numpy, scipy, scikit-rf and
+pytest, and a Python with the klayout module ($PYTHON_EXE) for the layout scripts. The sign-off tool
 `signoff` judges every row of the specification on the benches in `benches/`.
 Only its last line SIGNOFF PASS is a sign-off. While rows are unmet it ends
 SIGNOFF OPEN and lists them from `signoff/pending`.
@@ -132,8 +132,14 @@ pending list.
 `make records CORNER=tt` runs the recorded runs that are too long for CI (IM3
 against code at 0.3, 1.0 and 2.0 GHz with the DC crossing marked, and the residual's
 diagnostic runs, on the extracted core; a calibration with cal_start rising together
-with enable), whose results go to `doc/records/`. `python3 benches/crossings.py` runs
-each block's shortest bench at the crossings of the specification's ranges.
+with enable), whose results go to `doc/records/`. `make records-cal` records the code
+during one calibration and `make records-model` the model's IM3 against frequency,
+input power and code; `python3 doc/smallsignal.py RUN` writes the gain, S11 and NF
+records from a sign-off run's folder, and `python3 doc/plots.py` draws the
+datasheet's plots from the records. `python3 benches/crossings.py` runs each block's
+shortest bench at the crossings of the specification's ranges.
+
+The datasheet is `doc/datasheet.rst`.
 
 ## 5. Layout of the repository
 
@@ -142,8 +148,9 @@ each block's shortest bench at the crossings of the specification's ranges.
 | spice/ | one subcircuit a block, and the two levels above (labsweet_analog, labsweet) |
 | layout/ | one klayout.db script for each drawn block (ds_core, g3_sensor) |
 | rtl/ | sequencer and its d_cosim wrapper, Makefile for the Verilator library |
-| benches/ | sign-off benches (plain decks and Python drivers of ngspice decks), DC fixture, records, logic testbench scripts |
-| python/labsweet/ | measurement code: two-tone FFT, noise figure, S11, mu |
+| benches/ | sign-off benches: plain decks (ac, noise, stability, power, loop) with post scripts, Python drivers for the searches (sweep, cal, im3, model), the flow and logic scripts, DC fixture |
+| flow/ | OpenROAD flow settings, constraints and timing script for the sequencer |
+| python/labsweet/ | measurement code (two-tone FFT, noise figure, S11, mu) and the Volterra model |
 | tests/ | pytest tests, logic testbenches, test inputs (cases) and planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design description, design review, design notes, records |
