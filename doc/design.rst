@@ -214,3 +214,38 @@ shunt feedback's stability is the mu row. Every bias derives from the 20 uA
 reference, so no block is self-biased and no start-up bench is needed. With
 enable low every bias node is pulled to its off rail, the regulator's tail has
 no current and the bleeder's gate is pulled to vdd.
+
+5. Verification
+===============
+
+Every row of the specification is judged by ``signoff run`` on the benches in
+``benches/``, with the DS core and the g3 sensor simulated as extracted. The
+small-signal benches (ac, noise, stability, power, loop) are plain ngspice
+decks. The searches are Python drivers of ngspice decks: the DC code sweep and
+the sensor's decision (sweep), the whole-stage calibration (cal), the
+calibration followed by two tones (im3) and the Volterra model with its
+transistor reference (model). The sequencer has an Icarus testbench around a
+model of the sensor, a reset test, and the stock OpenROAD flow (flow).
+
+The model holds every node of the core with a source and fits, at the corner,
+fifth-order DC polynomials of M1, M3 and M2 in their terminal voltages, the
+current into the output node and the nodes' admittances from 0.1 to 5 GHz. It
+solves the second- and third-order currents at the mixing frequencies and splits
+the IM3 at the code nearest the crossing into its paths. It leaves out the
+devices' nonlinear capacitances.
+
+The planted faults below are patches that the sign-off applies to a copy of the
+project. Each must make its row fail.
+
+======================= ================================================ =====================
+fault                   slip                                             row that catches it
+======================= ================================================ =====================
+dac_major_carry         the 32-unit DAC cell's steering switch left at   g3_rising (sweep)
+                        the unit cell's size
+m2_source_via           one M2 finger's source left off ``mid`` in the   LVS of ds_core
+                        drawing
+start_chain_reset       the cal_start synchroniser reset to 0, so a      logic_bench (logic)
+                        level held through reset starts a calibration
+bleeder_cap_to_out      the bleeder gate's 10 pF wired to ``out``        model_gain (model)
+                        instead of vdd
+======================= ================================================ =====================
