@@ -139,6 +139,5 @@ if __name__ == "__main__":
     calibration_trace()
     im3_against_code_model()
     im3_against_power()
-    if (ROOT / "doc" / "records" / "smallsignal_tt.csv").exists():
-        small_signal()
+    small_signal()
     sys.exit(0)

@@ -34,8 +34,9 @@ def main():
     parser.add_argument("run", type=Path, help="the folder of a signoff run or sim with the ac and noise benches")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "records")
     args = parser.parse_args()
-    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True).stdout.strip()
+    # the revision of the checkout that made the run
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=args.run, capture_output=True,
+                              text=True, check=True).stdout.strip()
     source = (f"drawn core and sensor extracted, the rest schematic; written by doc/smallsignal.py from the "
               f"decks' vectors (signoff, revision {revision})")
     for corner, temp in CORNERS.items():
