@@ -65,8 +65,9 @@ during a calibration start nothing.
 4. Operating conditions
 =======================
 
-The stage is specified over the conditions below. The four corners at which
-every figure of section 5 is simulated are its extremes and the typical point.
+The stage is specified over the conditions below. Every figure of sections 5 to
+8 is simulated at the corners in the last row, which pair each process extreme
+with the supply and temperature that are worst for it.
 
 ======================== ====================================================
 condition                value
