@@ -381,3 +381,31 @@ on the design as it stood at that step; they are not the sign-off figures.
    include therefore powers the stage down for the search and resets the deck
    after it. The decks give the Python benches' figures to the last digit at tt
    and take about two minutes against one.
+
+6. Rows still pending
+=====================
+
+The attempts recorded on each row that is still missed are listed below, with
+the figures on the pending list from the clean-clone sign-off run of a6b4f60
+(drawn core and sensor extracted).
+
+=================== ================================================= ==========
+row                 attempts recorded                                 count
+=================== ================================================= ==========
+s11, nf             1.6, 1.7 and 1.8 (the core redesigned for the     3
+                    residual, each with its gain, S11 and NF)
+im3_improvement     1.6, 1.7 and 1.8; the calibration's part as       3
+                    cal_code_error
+cal_code_error      3.9, 3.11 and 3.14                                3
+sensor_nominal      3.1, 3.7, 3.10 and 3.15                           4
+sensor_mismatch     3.1 (exact slices), 3.13 (Pelgrom split and six   2
+                    replica copies)
+sensor_noise        design review G1 (the floor near 1.1 LSB with     1
+                    integration over each state)
+=================== ================================================= ==========
+
+sensor_mismatch and sensor_noise have fewer than three recorded attempts. They
+stay on the pending list because the analysis above puts their limits below
+what this sensor can reach (1.13 LSB rms of mismatch against a 2 LSB limit on
+every one of 20 samples, and a noise floor near 1.1 LSB against 0.15 LSB), not
+because three attempts were made.
