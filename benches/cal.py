@@ -84,16 +84,16 @@ def run():
     args = parser.parse_args()
     stage.require_sequencer()
     _, vdd, _ = bl.corner()
-    points, _, _, _ = stage.core_crossing(vdd)
+    point = stage.crossing_search(vdd)
     code, cycles, _ = calibrate(vdd, args.with_enable, trace=args.trace is not None)
     if args.trace:
         write_trace(vdd, args.trace)
     bl.figure("code", code, "{:d}")
     bl.figure("cycles", cycles, "{:d}")
-    if not points:
+    if point is None:
         raise bl.BenchError("the core's g3 does not cross zero over codes 0 to 63, so the code error is undefined")
-    bl.figure("core_crossing_code", points[0])
-    bl.figure("code_error_lsb", abs(code - points[0]))
+    bl.figure("core_crossing_code", point)
+    bl.figure("code_error_lsb", abs(code - point))
 
 
 if __name__ == "__main__":

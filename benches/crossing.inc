@@ -104,12 +104,20 @@ let g3_high       = 0
 let bracketed     = 1
 let crossing      = 63
 let crossing_code = 63
+let moved         = 0
+let last_moved    = 0
+let same_end      = 0
 
 alter v.xcross.v_trial_b dc = logic_high
 
-* bisection over codes 0 to 63
-* g3 rises with the code, so after codes 0 and 63 each sweep halves the
-* bracket and about eight sweeps find the sign change.
+* search over codes 0 to 63
+* g3 rises with the code and is within a few per cent of a straight line in it,
+* so after codes 0 and 63 each sweep takes the code where the straight line
+* through the bracket's ends crosses zero (regula falsi), rounded down and
+* kept inside the bracket. Where one end has moved twice running, the curve
+* bends away from the line and the next code halves the bracket instead. About
+* five sweeps find the two neighbouring codes of the sign change, against
+* eight for halving alone.
 while search_step < 2 or search_high - search_low > 1
   if search_step = 0
     let search_code = 0
@@ -117,7 +125,17 @@ while search_step < 2 or search_high - search_low > 1
     if search_step = 1
       let search_code = 63
     else
-      let search_code = floor((search_low + search_high) / 2)
+      if same_end < 2
+        let search_code = floor(search_low + (search_high - search_low) * g3_low / (g3_low - g3_high))
+      else
+        let search_code = floor((search_low + search_high) / 2)
+      end
+      if search_code < search_low + 1
+        let search_code = search_low + 1
+      end
+      if search_code > search_high - 1
+        let search_code = search_high - 1
+      end
     end
   end
 
@@ -153,10 +171,18 @@ while search_step < 2 or search_high - search_low > 1
       if g3 < 0
         let search_low = search_code
         let g3_low = g3
+        let moved = 1
       else
         let search_high = search_code
         let g3_high = g3
+        let moved = 2
       end
+      if moved = last_moved
+        let same_end = same_end + 1
+      else
+        let same_end = 1
+      end
+      let last_moved = moved
     end
   end
   let search_step = search_step + 1

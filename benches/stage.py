@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -37,13 +38,31 @@ def core_crossing(vdd):
     return points, g3, km, ka
 
 
+def crossing_search(vdd):
+    """The core's DC g3 crossing as a fractional code, or None: the plain decks'
+    search (benches/crossing.inc) on the core fixture alone, about five code
+    sweeps in place of 64. It interpolates between the same two codes as
+    core_crossing does."""
+    lines = [f"vdd vdd 0 {vdd}", "iref vdd iref 20u"]
+    # the code sources the search sets on the stage once it has found the code
+    lines += [f"v_code{bit}{suffix} code{bit}{suffix} 0 0" for bit in range(6) for suffix in ("", "_b")]
+    lines += [f".include {bl.ROOT / 'benches' / 'crossing.inc'}"]
+    log = bl.run_deck("crossing", "\n".join(lines))
+    found = re.findall(r"^crossing search: crossing at code ([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+    if found:
+        return float(found[-1])
+    if "no g3 crossing" in log:
+        return None
+    raise bl.BenchError("the crossing search printed neither a crossing nor its note")
+
+
 def code_at_crossing(vdd):
     """The code nearest the core's DC g3 crossing."""
-    points, _, _, _ = core_crossing(vdd)
-    if not points:
+    point = crossing_search(vdd)
+    if point is None:
         print("note: the core has no g3 crossing within codes 0 to 63; code 63 is used")
         return 63
-    return int(min(63, max(0, round(points[0]))))
+    return int(min(63, max(0, round(point))))
 
 
 # ------------------------------------------------------------ whole stage in transient

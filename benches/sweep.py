@@ -102,7 +102,9 @@ def deck(vdd, km, ka, sensor=True, codes=CODES, core=True):
         if sensor:
             control += sensor_states(vdd, code, code)
     control += [".endc"]
-    return "\n".join(netlist(vdd, km, ka) + control)
+    # KLU: the same currents to five digits and 2.3 times faster with the drawn
+    # sensor at ff_cold (design notes 5.10); the .noise deck keeps the default solver
+    return "\n".join([".options klu"] + netlist(vdd, km, ka) + control)
 
 
 def gain_weights(vdd):
@@ -182,12 +184,34 @@ def noise_estimate(vdd, km, ka, code, lsb_current):
 
 
 def crossing(codes, quantity):
-    """Fractional code of every sign change, by linear interpolation."""
+    """Fractional code of every sign change, by linear interpolation between
+    neighbouring codes (the codes must be a run)."""
     points = []
     for index in range(len(codes) - 1):
         first, second = quantity[index], quantity[index + 1]
         if first == 0 or np.sign(first) != np.sign(second):
             points.append(codes[index] + first / (first - second))
+    return points
+
+
+def coarse_crossings(codes, quantity):
+    """Crossings between coarse codes: the root, within its interval, of the
+    parabola through the interval's ends and its next code out (the straight
+    line where the parabola has no single root there, or only two codes exist)."""
+    codes, quantity = np.asarray(codes, dtype=float), np.asarray(quantity, dtype=float)
+    points = []
+    for index in range(len(codes) - 1):
+        first, second = quantity[index], quantity[index + 1]
+        if not (first == 0 or np.sign(first) != np.sign(second)):
+            continue
+        linear = codes[index] + (codes[index + 1] - codes[index]) * first / (first - second)
+        inside = []
+        if len(codes) >= 3:
+            start = index if index + 2 < len(codes) else index - 1
+            roots = np.roots(np.polyfit(codes[start:start + 3], quantity[start:start + 3], 2))
+            inside = [root.real for root in roots
+                      if abs(root.imag) < 1e-12 and codes[index] <= root.real <= codes[index + 1]]
+        points.append(inside[0] if len(inside) == 1 else linear)
     return points
 
 
@@ -212,13 +236,14 @@ def sweep_codes(vdd, km, ka, codes, tag, core=True):
     return (core_g3(bl.workdir(), codes) if core else None), state, aux
 
 
-WINDOW = 4          # codes either side of the core's crossing
-EXTENSIONS = 8      # at most this many further windows of 8 codes
+WINDOW = 2          # codes either side of the core's crossing
+WIDEN = 4           # codes added toward a crossing still outside
+EXTENSIONS = 8      # at most this many widenings
 
 
 def sensor_window(vdd, km, ka, core_points):
     """Sensor states on the codes within WINDOW of the core's crossing, widened
-    8 codes at a time toward the side the decision's sign points to until it
+    WIDEN codes at a time toward the side the decision's sign points to until it
     changes sign. Returns the codes and the states."""
     center = int(round(core_points[0])) if core_points else 32
     batch = list(range(max(0, center - WINDOW), min(64, center + WINDOW + 1)))
@@ -229,17 +254,64 @@ def sensor_window(vdd, km, ka, core_points):
         for index, code in enumerate(batch):
             table[code] = {key: state[key][index] for key in STATES}
         codes = sorted(table)
-        decision = np.array([-((table[c]["p2"] - table[c]["m2"]) - 2 * (table[c]["p1"] - table[c]["m1"]))
-                             for c in codes])
+        decision = np.array([decision_of(table[c]) for c in codes])
         if np.any(np.sign(decision) != np.sign(decision[0])):
             break
         # the decision falls as the code rises, so a positive one crosses above
-        batch = (list(range(codes[-1] + 1, min(64, codes[-1] + 9))) if decision[0] > 0
-                 else list(range(max(0, codes[0] - 8), codes[0])))
+        batch = (list(range(codes[-1] + 1, min(64, codes[-1] + 1 + WIDEN))) if decision[0] > 0
+                 else list(range(max(0, codes[0] - WIDEN), codes[0])))
         if not batch:
             break
     codes = sorted(table)
     return np.array(codes), {key: np.array([table[c][key] for c in codes]) for key in STATES}
+
+
+FINE_MARGIN = 1      # codes either side of the two crossings the coarse pass interpolates
+
+
+def decision_of(state):
+    """The decision current, which falls as the composite g3 rises."""
+    return -((state["p2"] - state["m2"]) - 2 * (state["p1"] - state["m1"]))
+
+
+def sample_window(vdd, km, ka):
+    """Core g3 and sensor states of a mismatch sample on the run of codes that
+    holds both crossings. A coarse pass every 16 codes interpolates the two
+    crossings (both quantities are within a few per cent of straight lines in the
+    code, so the estimates fall within about half a code); the fine pass takes the codes from FINE_MARGIN below the lower to
+    FINE_MARGIN above the higher, and widens by WIDEN codes toward any crossing that
+    is still outside, at most EXTENSIONS times. Returns the codes, g3 and states."""
+    coarse = [0, 16, 32, 48, 63]
+    g3, state, _ = sweep_codes(vdd, km, ka, coarse, "sweep_coarse")
+    found = coarse_crossings(coarse, g3) + coarse_crossings(coarse, decision_of(state))
+    if not found:
+        # neither crosses: every code, so the bound printed is the true one
+        batch = list(CODES)
+    else:
+        batch = list(range(max(0, int(np.floor(min(found))) - FINE_MARGIN),
+                           min(64, int(np.floor(max(found))) + 2 + FINE_MARGIN)))
+    table = {}
+    for extension in range(EXTENSIONS + 1):
+        g3, state, _ = sweep_codes(vdd, km, ka, batch, "sweep" if extension == 0 else f"sweep_{extension}")
+        for index, code in enumerate(batch):
+            table[code] = (g3[index], {key: state[key][index] for key in STATES})
+        codes = sorted(table)
+        g3 = np.array([table[c][0] for c in codes])
+        decision = np.array([decision_of(table[c][1]) for c in codes])
+        wider = set()
+        for quantity, falling in ((g3, False), (decision, True)):
+            if np.any(np.sign(quantity) != np.sign(quantity[0])):
+                continue
+            # no sign change yet: g3 rises with the code and the decision falls
+            above = (quantity[0] < 0) != falling
+            wider |= set(range(codes[-1] + 1, min(64, codes[-1] + 1 + WIDEN)) if above
+                         else range(max(0, codes[0] - WIDEN), codes[0]))
+        batch = sorted(wider)
+        if not batch:
+            break
+    codes = sorted(table)
+    return (np.array(codes), np.array([table[c][0] for c in codes]),
+            {key: np.array([table[c][1][key] for c in codes]) for key in STATES})
 
 
 def replica_levels(vdd):
@@ -267,15 +339,9 @@ def run():
 
     if sample:
         # A mismatch sample needs its own core crossing from the same deck, since
-        # the draws follow the deck: a coarse pass, then every code within 8 of
-        # the two crossings.
-        coarse = list(range(0, 64, 8)) + [63]
-        g3, state, aux = sweep_codes(vdd, km, ka, coarse, "sweep_coarse")
-        decision = -((state["p2"] - state["m2"]) - 2 * (state["p1"] - state["m1"]))
-        found = crossing(np.array(coarse), g3) + crossing(np.array(coarse), decision)
-        low, high = (int(min(found)) - 8, int(max(found)) + 9) if found else (0, 64)
-        codes = np.array(list(range(max(0, low), min(64, high))))
-        g3, state, aux = sweep_codes(vdd, km, ka, list(codes), "sweep")
+        # the draws follow the deck: a coarse pass, then the codes around the
+        # two crossings it puts between its points.
+        codes, g3, state = sample_window(vdd, km, ka)
     else:
         # With no mismatch the core's g3 at every code comes from the core with
         # its bias, regulator, DAC and replica (stage.core_crossing, the crossing
@@ -286,8 +352,7 @@ def run():
         codes, state = sensor_window(vdd, km, ka, all_points)
         g3 = g3_all[codes]
 
-    # the decision current falls as the composite g3 rises
-    decision = -((state["p2"] - state["m2"]) - 2 * (state["p1"] - state["m1"]))
+    decision = decision_of(state)
     reversal = -(state["p1"] - state["m1"])
 
     core_points = crossing(codes, g3)

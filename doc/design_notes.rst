@@ -318,9 +318,9 @@ on the design as it stood at that step; they are not the sign-off figures.
    sign-off's 30-minute limit (``signoff sim`` of the sweep bench at four
    corners). With no mismatch the core's g3 now comes from the core with its
    bias, regulator, DAC and replica, as for the calibration benches, and the
-   sensor is swept on a coarse pass and then on the codes within 8 of the two
-   crossings; a mismatch sample still sweeps both in one deck, since the draws
-   follow the deck.
+   sensor is swept on the codes around the core's crossing; a mismatch sample
+   still sweeps both in one deck, since the draws follow the deck (5.10 gives
+   the windows used now).
 
 5.5 The calibration benches waited 3 us for the output level
    The cal, im3 and power benches now start warm: enable is high through the
@@ -380,7 +380,58 @@ on the design as it stood at that step; they are not the sign-off figures.
    with it powered one operating point of the search took 30 s at tt. The
    include therefore powers the stage down for the search and resets the deck
    after it. The decks give the Python benches' figures to the last digit at tt
-   and take about two minutes against one.
+   and take about two minutes against one (5.10 shortens the search).
+
+5.10 The whole CI took 52 minutes on 8 cores
+   The clean-clone run of 4f3676a took 3114 s: 2505 s for the sign-off's rows
+   and 523 s for its faults. Read from the run folders' file times, the 20
+   mismatch samples of the sweep bench took 4.2 to 11.3 minutes each, about 130
+   core-minutes in all and more than any other bench; the sweep bench took 7.4
+   and 8.9 minutes at ss_cold and ff_cold, the slowest run of the faults; and
+   the crossing search was about 95 % of each small-signal deck (104 of 108 s of
+   the ac deck at tt, stand-alone). Each change below was run stand-alone at
+   one corner on that run's extracted netlists.
+
+   a. KLU in the sweep bench's DC decks (its ``.noise`` deck keeps the default
+      solver): the sensor states of two codes at ff_cold took 68 s against
+      158 s, with currents equal to 1e-5 of their value.
+   b. A mismatch sample's coarse pass takes codes 0, 16, 32, 48 and 63 and puts
+      each crossing on the parabola through three of them; the fine pass then
+      takes the codes from one below the lower estimate to one above the
+      higher, widened by 4 codes toward a crossing still outside. The old
+      coarse pass interpolated as if its codes were neighbours, a fraction of
+      one code past the lower code in place of a fraction of 8, which its
+      window of 8 codes each side hid. Samples 7 and 19 give the same crossings
+      as in that run (3.406 and 1.424 LSB) in 1.6 and 1.8 minutes against 8.8
+      and 8.1 (other runs beside them in both cases).
+   c. The nominal sweep takes the sensor on the codes within 2 of the core's
+      crossing, widened 4 at a time: 4.7 minutes at ff_cold with the run's
+      figures (sensor 0.184 LSB, noise estimate 50.34 LSB).
+   d. The search in ``crossing.inc`` takes the code where the straight line
+      through the bracket's ends crosses zero, with a halving where one end
+      has moved twice running: five code sweeps at tt in place of eight, and
+      the run's codes and figures in the runs made (ac at tt, noise at
+      ss_cold, stability at ff_cold).
+   e. The cal and model benches take the crossing from the same search on the
+      core fixture alone (``stage.crossing_search``), in 12 s against 49 s for
+      the 64 code sweeps at tt, at 22.4103 against 22.4105.
+
+   Tried and not taken. Device bypass: the auxiliary-off two-tone deck gave
+   -31.4 dBc against -63.97 dBc and the calibrated code moved from 32 to 44. A
+   larger largest step (2.5 or 5 ns) or Gear integration: the same time or
+   longer, and code 33 with 5 ns and with Gear, since the steps follow the
+   clock edges through the input buffers (about 77 points a cycle during a
+   calibration, 64 idle). Taking the stage out of the plain decks during the
+   search with ``.if``: any ``.if`` in a deck stops the kit's model files from
+   parsing. A warm start of 1.0 us: vb_aux is then still 0.45 mV from its
+   settled value at tt (about a quarter of an LSB of the auxiliary current)
+   and the output level 0.21 mV at ss_cold. An operating point at the reset
+   code, with the clock high at time zero: the sequencer's outputs reach the
+   circuit only at the first step, with or without d_cosim's delay. KLU in the
+   core fixture's 64 code sweeps: 15 % faster, but 5e-4 of a code from the
+   other benches' search. A later start of the auxiliary-off tones' window
+   costs nothing to shorten: 0.05, 0.1 and 0.3 us of warm start took the same
+   3 minutes, which the 10 ps steps of the window set.
 
 6. Rows still pending
 =====================
