@@ -53,11 +53,25 @@ test: cosim layout pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, each into its own log, printed in turn when
+# all have ended: the drawn blocks' checks take about a minute, which the
+# stage's run no longer waits for. A run with no exit status fails.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff:
-	@set -e; for config in signoff/*.toml; do \
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS); \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; signoff run $$config; \
-	done
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
+	done; wait; status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	  rc=$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null || echo missing); \
+	  [ "$$rc" = 0 ] || { echo "signoff run $$config: exit status $$rc"; status=1; }; \
+	done; exit $$status
 
 pending:
 	@echo "---- signoff/pending"

@@ -33,7 +33,7 @@ def calibrate(vdd, cal_with_enable=False, trace=False):
     start = second if cal_with_enable else stage.WARM_CAL_AT
     stop = start + (stage.CAL_CYCLES_MAX + 8) * stage.PERIOD
     lines = stage.top_lines(vdd, cal_at=start, cal_with_enable=cal_with_enable, second_cal_at=second,
-                            warm=not cal_with_enable)
+                            warm=not cal_with_enable, pause_clock=not cal_with_enable)
     lines += [".save v(cal_start) v(cal_done) " + " ".join(f"v(code{bit})" for bit in range(6)),
               ".control", "set num_threads=1", "set numdgt=10", f"tran 0.1n {stop} 0 1n"]
     if cal_with_enable:

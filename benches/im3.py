@@ -57,8 +57,8 @@ def run():
     stop = tones_at + SETTLE + WINDOW + 1e-9
     stop_off = OFF_TONES_AT + SETTLE + WINDOW + 1e-9
     with ThreadPoolExecutor(max_workers=2) as pool:
-        calibrated_run = pool.submit(tone_run, "im3_cal", vdd, tones_at, stop, {"cal_at": stage.WARM_CAL_AT},
-                                     cal_measure=True)
+        calibrated_run = pool.submit(tone_run, "im3_cal", vdd, tones_at, stop,
+                                     {"cal_at": stage.WARM_CAL_AT, "pause_clock": True}, cal_measure=True)
         off_run = pool.submit(tone_run, "im3_off", vdd, OFF_TONES_AT, stop_off, {"cal_at": 10.0, "aux_off": True},
                               cal_measure=False)
         log, path = calibrated_run.result()

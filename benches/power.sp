@@ -17,8 +17,12 @@ iref           vdd              iref         20u
 * Enable is high through the operating point, so the stage starts warm. The
 * sequencer leaves reset at the second clock edge, and its code steps from 0
 * to the reset code at the first. The auxiliary feed and the regulator settle
-* that step within about 1 us, so the average starts at 1.5 us.
-vclk           clk_src          0            pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
+* that step within about 1 us, so the average starts at 1.5 us. The clock runs
+* 8 cycles, which take the sequencer out of reset, pauses while the stage
+* settles (its edges through the input buffers set most of the time steps), and
+* runs again from 1.29 us on the same edges, 10 cycles before the average.
+vclk_burst     clk_burst        0            pulse(0 {vdd} 10n 200p 200p 9.8n 20n 8)
+vclk           clk_src          clk_burst    pulse(0 {vdd} 1.29u 200p 200p 9.8n 20n)
 rclk           clk_src          clk          50
 venable        enable_src       0            dc {vdd}
 renable        enable_src       enable       1k

@@ -26,16 +26,15 @@ def tone_emf():
 
 
 def core_crossing(vdd):
-    """The core's DC g3 crossing: fractional code, g3 per code, and the weights."""
+    """The core's DC g3 crossing at every code: fractional codes and g3 per code."""
     import im3_paths
     import sweep
-    km, ka = sweep.gain_weights(vdd)
     # The definition of the sweep bench (equal gate offsets, out held), on the
     # core and its bias alone: with the drawn sensor in the fixture the same
     # sweep took half an hour at ff_cold.
     g3 = im3_paths.dc_crossing(vdd, "core", codes=tuple(range(64)))
     points = sweep.crossing(np.arange(64), g3)
-    return points, g3, km, ka
+    return points, g3
 
 
 def crossing_search(vdd):
@@ -77,6 +76,13 @@ CAL_AT = 3.0e-6
 # its code steps from 0 to the reset code, which the auxiliary feed (Rb_a with
 # Cc_a, 0.17 us) and the regulator settle within about 1 us.
 WARM_CAL_AT = 1.5e-6
+# A warm start spends most of its points on the clock's edges through the input
+# buffers (about 64 a cycle with the sequencer idle). The clock therefore runs
+# for CLOCK_BURST cycles, which take the sequencer out of reset and flush the
+# cal_start synchroniser (five edges), pauses while the stage settles, and runs
+# again CLOCK_LEAD cycles before cal_start, on the edges of a free-running clock.
+CLOCK_BURST = 8
+CLOCK_LEAD = 10
 CAL_CYCLES_MAX = 128
 # The whole-stage transient with the drawn sensor (each finger a device once
 # extracted) took 15 to 29 minutes a corner when eight ran at once; the cal and
@@ -91,17 +97,32 @@ def require_sequencer():
         raise bl.BenchError(f"the sequencer library {SEQUENCER} is missing; build it with make cosim")
 
 
+def clock_lines(vdd, pause_until=None):
+    """The 50 MHz clock into the clk pin's 50 ohm; with pause_until, the clock
+    stops after CLOCK_BURST cycles and runs again CLOCK_LEAD cycles before that
+    time, on the same edges."""
+    width = PERIOD / 2 - 200e-12
+    if pause_until is None:
+        return [f"vclk clk_src 0 pulse(0 {vdd} {PERIOD / 2} 200p 200p {width} {PERIOD})", "rclk clk_src clk 50"]
+    resume = math.floor((pause_until - PERIOD / 2) / PERIOD) - CLOCK_LEAD
+    if resume < CLOCK_BURST:
+        raise bl.BenchError(f"the clock cannot pause before {pause_until:.3g} s")
+    return [f"vclk_burst clk_burst 0 pulse(0 {vdd} {PERIOD / 2} 200p 200p {width} {PERIOD} {CLOCK_BURST})",
+            f"vclk clk_src clk_burst pulse(0 {vdd} {PERIOD / 2 + resume * PERIOD:.6e} 200p 200p {width} {PERIOD})",
+            "rclk clk_src clk 50"]
+
+
 def top_lines(vdd, cal_at=CAL_AT, cal_with_enable=False, second_cal_at=None, tones_at=None,
-              aux_off=False, terminate=True, warm=False):
-    """labsweet with real clock, enable and cal_start edges, loads on every pin."""
+              aux_off=False, terminate=True, warm=False, pause_clock=False):
+    """labsweet with real clock, enable and cal_start edges, loads on every pin;
+    pause_clock pauses the clock until shortly before cal_at (clock_lines)."""
     require_sequencer()
     # KLU: the same waveforms as the default solver, a third less time (not for .noise)
     lines = [".options klu", f".include {bl.SPICE / 'labsweet_analog.spice'}", f".include {bl.SPICE / 'labsweet.spice'}",
              f'.model labsweet_cal_sim d_cosim simulation="{SEQUENCER}" delay=100p',
-             f"vdd vdd 0 {vdd}", "iref vdd iref 20u",
-             f"vclk clk_src 0 pulse(0 {vdd} {PERIOD / 2} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD})",
-             "rclk clk_src clk 50",
-             (f"venable enable_src 0 dc {vdd}" if warm else
+             f"vdd vdd 0 {vdd}", "iref vdd iref 20u"]
+    lines += clock_lines(vdd, cal_at if pause_clock else None)
+    lines += [(f"venable enable_src 0 dc {vdd}" if warm else
               f"venable enable_src 0 pulse(0 {vdd} {ENABLE_AT} 200p 200p 1 2)"), "renable enable_src enable 1k"]
     start = ENABLE_AT if cal_with_enable else cal_at
     pulses = [f"{start} 0 {start + 200e-12} {vdd} {start + 100e-9} {vdd} {start + 100.2e-9} 0"]

@@ -4,6 +4,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -137,13 +138,13 @@ def read_raw(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def noise_estimate(vdd, km, ka, code, lsb_current):
-    """Decision noise in LSB rms with its thermal and flicker parts, and the sense
-    node's resistance: an estimate from .noise, since ngspice's transient is
-    noiseless. The sense node carries the comparator's capacitors and the copier
-    holds its sampled gate, as during a decision. The node's voltage noise is
-    weighted by the decision's sampling pattern, (B - A) - 2 (D - C) from samples
-    4 cycles apart, which rejects noise slower than a bit."""
+def sense_noise(vdd, km, ka, code):
+    """Decision noise in volts rms at the sense node, with its thermal and flicker
+    parts, and the node's resistance: an estimate from .noise, since ngspice's
+    transient is noiseless. The sense node carries the comparator's capacitors and
+    the copier holds its sampled gate, as during a decision. The node's voltage
+    noise is weighted by the decision's sampling pattern, (B - A) - 2 (D - C) from
+    samples 4 cycles apart, which rejects noise slower than a bit."""
     hold_m, hold_a = hold_nodes()
     copier = bl.internal_node("xfix.xsens", "g3_sensor", "cg")
     lines = netlist(vdd, km, ka)
@@ -177,10 +178,8 @@ def noise_estimate(vdd, km, ka, code, lsb_current):
     flicker = sum(values ** 2 for name, values in vectors.items() if name.endswith("1overf"))
     pattern = np.abs(np.exp(-2j * np.pi * np.outer(frequency, STATE_TIMES)) @ STATE_WEIGHTS) ** 2
     integrate = getattr(np, "trapezoid", None) or np.trapz
-    lsb_volts = lsb_current * found["zsense"]
-    parts = [np.sqrt(integrate(density * pattern, frequency)) / lsb_volts
-             for density in (total, total - flicker, flicker)]
-    return parts + [found["zsense"], lsb_volts]
+    parts = [np.sqrt(integrate(density * pattern, frequency)) for density in (total, total - flicker, flicker)]
+    return parts + [found["zsense"]]
 
 
 def crossing(codes, quantity):
@@ -236,9 +235,29 @@ def sweep_codes(vdd, km, ka, codes, tag, core=True):
     return (core_g3(bl.workdir(), codes) if core else None), state, aux
 
 
-WINDOW = 2          # codes either side of the core's crossing
+WINDOW = 3          # codes either side of the core's crossing
 WIDEN = 4           # codes added toward a crossing still outside
 EXTENSIONS = 8      # at most this many widenings
+
+
+SENSOR_DECKS = 4    # decks that share a batch of sensor codes, side by side
+
+
+def sensor_states_parallel(vdd, km, ka, batch, tag):
+    """Sensor states on a batch of codes, split over up to SENSOR_DECKS decks
+    that run at once, each with its own settling: every state is a cold
+    operating point, a few seconds each at ss_cold and ff_cold. Returns the
+    states by code."""
+    parts = [batch[index::SENSOR_DECKS] for index in range(min(SENSOR_DECKS, len(batch)))]
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        runs = [pool.submit(sweep_codes, vdd, km, ka, part, f"{tag}_{index}", False)
+                for index, part in enumerate(parts)]
+        results = [run.result() for run in runs]
+    table = {}
+    for part, (_, state, _) in zip(parts, results):
+        for index, code in enumerate(part):
+            table[code] = {key: state[key][index] for key in STATES}
+    return table
 
 
 def sensor_window(vdd, km, ka, core_points):
@@ -249,10 +268,7 @@ def sensor_window(vdd, km, ka, core_points):
     batch = list(range(max(0, center - WINDOW), min(64, center + WINDOW + 1)))
     table = {}
     for extension in range(EXTENSIONS + 1):
-        _, state, _ = sweep_codes(vdd, km, ka, batch, "sweep" if extension == 0 else f"sweep_{extension}",
-                                  core=False)
-        for index, code in enumerate(batch):
-            table[code] = {key: state[key][index] for key in STATES}
+        table.update(sensor_states_parallel(vdd, km, ka, batch, f"sweep_{extension}"))
         codes = sorted(table)
         decision = np.array([decision_of(table[c]) for c in codes])
         if np.any(np.sign(decision) != np.sign(decision[0])):
@@ -344,12 +360,23 @@ def run():
         codes, g3, state = sample_window(vdd, km, ka)
     else:
         # With no mismatch the core's g3 at every code comes from the core with
-        # its bias, regulator, DAC and replica (stage.core_crossing, the crossing
-        # the calibration benches use): the same sweeps in the whole fixture took
-        # 12 minutes a code at ff_cold. The sensor is swept on the codes around
-        # the core's crossing, and further out until its own crossing is inside.
-        all_points, g3_all, _, _ = stage.core_crossing(vdd)
-        codes, state = sensor_window(vdd, km, ka, all_points)
+        # its bias, regulator, DAC and replica (stage.core_crossing): the same
+        # sweeps in the whole fixture took 12 minutes a code at ff_cold. The
+        # crossing search of the calibration benches places the sensor's window
+        # and the noise deck's code first, so that the 64 code sweeps, the
+        # sensor's window, the noise deck and the replica levels, which need
+        # nothing from each other, run side by side, each ngspice on one thread.
+        center = stage.crossing_search(vdd)
+        near = 32 if center is None else int(min(63, max(0, round(center))))
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            core_run = pool.submit(stage.core_crossing, vdd)
+            window_run = pool.submit(sensor_window, vdd, km, ka, [] if center is None else [center])
+            noise_run = pool.submit(sense_noise, vdd, km, ka, near)
+            replica_run = pool.submit(replica_levels, vdd)
+            all_points, g3_all = core_run.result()
+            codes, state = window_run.result()
+            noise_volts = noise_run.result()
+            replica = replica_run.result()
         g3 = g3_all[codes]
 
     decision = decision_of(state)
@@ -390,7 +417,7 @@ def run():
         return
 
     # inversion coefficient of M3 at code 63, EKV estimate from gm/Id of the replica
-    v0, v1, v62, v63 = replica_levels(vdd)
+    v0, v1, v62, v63 = replica
     unit = 3e-6
     current63 = (3.5 + 63 + 0.5) * unit
     current0 = 4.0 * unit
@@ -402,13 +429,13 @@ def run():
 
     slope = np.median(np.abs(np.diff(decision)))
     bl.figure("sensor_lsb_na", slope * 1e9)
-    near = int(round(core_points[0])) if core_points else 32
-    total, thermal, flicker, resistance, lsb_volts = noise_estimate(vdd, km, ka, min(63, max(0, near)), slope)
+    total, thermal, flicker, resistance = noise_volts
+    lsb_volts = slope * resistance
     bl.figure("sense_kohm", resistance * 1e-3)
     bl.figure("sense_lsb_mv", lsb_volts * 1e3)
-    bl.figure("noise_lsb_estimate", total)
-    bl.figure("noise_thermal_lsb", thermal)
-    bl.figure("noise_flicker_lsb", flicker)
+    bl.figure("noise_lsb_estimate", total / lsb_volts)
+    bl.figure("noise_thermal_lsb", thermal / lsb_volts)
+    bl.figure("noise_flicker_lsb", flicker / lsb_volts)
 
 
 if __name__ == "__main__":

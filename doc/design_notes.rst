@@ -406,7 +406,9 @@ on the design as it stood at that step; they are not the sign-off figures.
       and 8.1 (other runs beside them in both cases).
    c. The nominal sweep takes the sensor on the codes within 2 of the core's
       crossing, widened 4 at a time: 4.7 minutes at ff_cold with the run's
-      figures (sensor 0.184 LSB, noise estimate 50.34 LSB).
+      figures (sensor 0.184 LSB, noise estimate 50.34 LSB). At ss_cold, where
+      the sensed crossing lies 3.1 codes from the core's, this needed a second
+      pass; the window is now 3 codes either side (see g).
    d. The search in ``crossing.inc`` takes the code where the straight line
       through the bracket's ends crosses zero, with a halving where one end
       has moved twice running: five code sweeps at tt in place of eight, and
@@ -415,6 +417,40 @@ on the design as it stood at that step; they are not the sign-off figures.
    e. The cal and model benches take the crossing from the same search on the
       core fixture alone (``stage.crossing_search``), in 12 s against 49 s for
       the 64 code sweeps at tt, at 22.4103 against 22.4105.
+
+   A clean-clone run with a to e took 35.9 minutes: 1.5 for the set-up and the
+   two drawn blocks, 26.3 for the rows and 8.0 for the faults. The calibration
+   transients held all eight of the sign-off's slots from 2 to 18 minutes
+   (cal 12.4 minutes at tt, im3 15 with its two decks), the mismatch samples
+   took 0.4 to 2.9 minutes each, and the planted DAC fault ran its four sweeps
+   two at a time, 2.7 and then 5.3 minutes, most of the latter in the sensor's
+   operating points at ff_cold. Two more changes followed.
+
+   f. The warm-started transients (cal, the calibrated im3 deck and power) run
+      the clock for 8 cycles, which take the sequencer out of reset and flush
+      the cal_start synchroniser, pause it while the stage settles from the
+      code's first step, and run it again 10 cycles before cal_start (or the
+      power average) on the same edges as a free-running clock
+      (``stage.clock_lines``). With the sequencer idle the clock's edges
+      through the input buffers set most of the time steps. The power deck took
+      2.0 minutes against about 3 at tt, with the same 22.86 mW.
+   g. The nominal sweep runs its 64 code sweeps, the sensor's window, the noise
+      deck and the replica levels side by side, after the crossing search has
+      placed the window, and splits the window over decks that run at once:
+      1.8 minutes against 4.7 at ff_cold (window of 2 over three decks), and
+      1.9 against 3.7 at ss_cold (window of 3 over four decks), with the same
+      crossings. The noise estimate divides by the median LSB of the codes
+      swept, so it follows the window: at ss_cold 70.26 LSB on codes 43 to 49,
+      69.32 on 40 to 48 and 70.3 on 42 to 50.
+
+   With f, the im3 bench at tt gives -72.13 dBc after the calibration (code 32)
+   against -72.07 dBc, and an improvement of 8.16 dB against 8.10, within the
+   window's floor (5.8); the cal bench gives the same code, cycles and cal_done
+   time (4.011199 us). The signoff configurations now run at once
+   (``make signoff``), so the stage's run no longer waits a minute for the drawn
+   blocks' checks. A 20 ps step in the two-tone window would save a third of
+   the auxiliary-off deck's time, but moved its IM3 by 0.07 dB at tt; it is not
+   taken.
 
    Tried and not taken. Device bypass: the auxiliary-off two-tone deck gave
    -31.4 dBc against -63.97 dBc and the calibrated code moved from 32 to 44. A
