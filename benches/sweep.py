@@ -46,13 +46,27 @@ def netlist(vdd, km, ka):
     return lines
 
 
-def settle(vdd):
-    """Control lines that set the levels and hold what a calibration samples."""
+HELD = ("vq", "hm", "ha", "vs")   # the levels settle() finds and holds, as it prints them
+
+
+def settle(vdd, held=None):
+    """Control lines that set the levels and hold what a calibration samples.
+    With held, the levels that an earlier settling printed (HELD, to twelve
+    digits) go on the holding sources with no operating point, and the deck ends
+    in the same state."""
     hold_m, hold_a = hold_nodes()
     control = [".control", "set num_threads=1", "set numdgt=12", "option reltol=1e-5 abstol=1e-13 vntol=1e-8 itl1=300 itl2=300 rshunt=1e12"]
     for net, level in (("en", 1), ("en_b", 0), ("trial", 0), ("trial_b", 1), ("az", 1), ("az_b", 0),
                        ("amp", 1), ("amp_b", 0), ("dir", 0), ("dir_b", 1)):
         control.append(bl.set_logic(net, level, vdd))
+    if held is not None:
+        return control + bl.set_code(32, vdd) + [
+            f"alter vhold dc = {held['vq']!r}", "alter rhold = 1e-3",
+            bl.set_logic("sen", 1, vdd), bl.set_logic("sen_b", 0, vdd),
+            f"alter vsinkm dc = {held['hm']!r}", f"alter vsinka dc = {held['ha']!r}",
+            "alter rsinkm = 1e-3", "alter rsinka = 1e-3",
+            bl.set_logic("laz", 0, vdd), bl.set_logic("laz_b", 1, vdd),
+            f"alter vsense dc = {held['vs']!r}", "alter rsense = 1e-3"]
     # The output is held at its quiescent voltage, so the g3 is that of the current
     # into the output node and leaves out the drop across RL.
     control += bl.set_code(32, vdd) + [bl.set_logic("sen", 0, vdd), bl.set_logic("sen_b", 1, vdd), "op",
@@ -95,8 +109,8 @@ def sensor_states(vdd, code, tag):
     return control
 
 
-def deck(vdd, km, ka, sensor=True, codes=CODES, core=True):
-    control = settle(vdd)
+def deck(vdd, km, ka, sensor=True, codes=CODES, core=True, held=None):
+    control = settle(vdd, held)
     for code in codes:
         if core:
             control += core_sweep(vdd, code, code)
@@ -224,8 +238,17 @@ def core_g3(directory, codes=CODES):
     return np.array(g3)
 
 
-def sweep_codes(vdd, km, ka, codes, tag, core=True):
-    log = bl.run_deck(tag, deck(vdd, km, ka, codes=codes, core=core))
+def held_levels(vdd, km, ka):
+    """The levels settle() holds, from a deck that only settles."""
+    found = bl.values(bl.run_deck("settle", deck(vdd, km, ka, sensor=False, codes=[], core=False)), "")
+    missing = [name for name in HELD if name not in found]
+    if missing:
+        raise bl.BenchError("the settling deck printed no " + ", ".join(missing))
+    return {name: found[name] for name in HELD}
+
+
+def sweep_codes(vdd, km, ka, codes, tag, core=True, held=None):
+    log = bl.run_deck(tag, deck(vdd, km, ka, codes=codes, core=core, held=held))
     sensor = {key[len("sensor_"):]: value for key, value in bl.values(log, "").items() if key.startswith("sensor_")}
     aux = {key[len("aux_"):]: value for key, value in bl.values(log, "").items() if key.startswith("aux_")}
     try:
@@ -240,17 +263,17 @@ WIDEN = 4           # codes added toward a crossing still outside
 EXTENSIONS = 8      # at most this many widenings
 
 
-SENSOR_DECKS = 4    # decks that share a batch of sensor codes, side by side
+SENSOR_DECKS = 3    # decks that share a batch of sensor codes, side by side
 
 
-def sensor_states_parallel(vdd, km, ka, batch, tag):
+def sensor_states_parallel(vdd, km, ka, batch, tag, held):
     """Sensor states on a batch of codes, split over up to SENSOR_DECKS decks
-    that run at once, each with its own settling: every state is a cold
+    that run at once on the held levels of one settling: every state is a cold
     operating point, a few seconds each at ss_cold and ff_cold. Returns the
     states by code."""
     parts = [batch[index::SENSOR_DECKS] for index in range(min(SENSOR_DECKS, len(batch)))]
     with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-        runs = [pool.submit(sweep_codes, vdd, km, ka, part, f"{tag}_{index}", False)
+        runs = [pool.submit(sweep_codes, vdd, km, ka, part, f"{tag}_{index}", False, held)
                 for index, part in enumerate(parts)]
         results = [run.result() for run in runs]
     table = {}
@@ -260,15 +283,15 @@ def sensor_states_parallel(vdd, km, ka, batch, tag):
     return table
 
 
-def sensor_window(vdd, km, ka, core_points):
+def sensor_window(vdd, km, ka, core_points, held=None):
     """Sensor states on the codes within WINDOW of the core's crossing, widened
     WIDEN codes at a time toward the side the decision's sign points to until it
-    changes sign. Returns the codes and the states."""
+    changes sign; held as for settle(). Returns the codes and the states."""
     center = int(round(core_points[0])) if core_points else 32
     batch = list(range(max(0, center - WINDOW), min(64, center + WINDOW + 1)))
     table = {}
     for extension in range(EXTENSIONS + 1):
-        table.update(sensor_states_parallel(vdd, km, ka, batch, f"sweep_{extension}"))
+        table.update(sensor_states_parallel(vdd, km, ka, batch, f"sweep_{extension}", held))
         codes = sorted(table)
         decision = np.array([decision_of(table[c]) for c in codes])
         if np.any(np.sign(decision) != np.sign(decision[0])):
@@ -363,14 +386,18 @@ def run():
         # its bias, regulator, DAC and replica (stage.core_crossing): the same
         # sweeps in the whole fixture took 12 minutes a code at ff_cold. The
         # crossing search of the calibration benches places the sensor's window
-        # and the noise deck's code first, so that the 64 code sweeps, the
-        # sensor's window, the noise deck and the replica levels, which need
-        # nothing from each other, run side by side, each ngspice on one thread.
-        center = stage.crossing_search(vdd)
+        # and the noise deck's code first, beside one settling of the fixture,
+        # so that the 64 code sweeps, the sensor's window, the noise deck and
+        # the replica levels, which need nothing from each other, run side by
+        # side, each ngspice on one thread.
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            center_run = pool.submit(stage.crossing_search, vdd)
+            held_run = pool.submit(held_levels, vdd, km, ka)
+            center, held = center_run.result(), held_run.result()
         near = 32 if center is None else int(min(63, max(0, round(center))))
         with ThreadPoolExecutor(max_workers=4) as pool:
             core_run = pool.submit(stage.core_crossing, vdd)
-            window_run = pool.submit(sensor_window, vdd, km, ka, [] if center is None else [center])
+            window_run = pool.submit(sensor_window, vdd, km, ka, [] if center is None else [center], held)
             noise_run = pool.submit(sense_noise, vdd, km, ka, near)
             replica_run = pool.submit(replica_levels, vdd)
             all_points, g3_all = core_run.result()

@@ -95,7 +95,7 @@ The table gives each figure at the four corners. The source column says whether
 a figure comes from the schematic (S), from a simulation with the drawn DS core
 and g3 sensor extracted (X, capacitance only, the other blocks schematic) or from
 the model (M), and names the run that made it. Every figure marked ``.ci/run``
-comes from the whole sign-off run of a clean clone of revision a6b4f60.
+comes from the whole sign-off run of a clean clone of revision 0e19a8b.
 
 ================================= ======== ======== ======== ======== ======== ====== ===============
 figure                            limit    tt       ss_hot   ss_cold  ff_cold  source run
@@ -132,12 +132,12 @@ tone, after one whole-stage calibration (transistors and the sequencer).
 ================================= ======== ======== ======== ======== ======== ====== ===============
 figure                            limit    tt       ss_hot   ss_cold  ff_cold  source run
 ================================= ======== ======== ======== ======== ======== ====== ===============
-IM3 after the calibration (dBc)   <= -40   -72.07   -62.33   -63.67   -79.79   X      .ci/run, im3
+IM3 after the calibration (dBc)   <= -40   -72.13   -62.26   -63.67   -78.82   X      .ci/run, im3
                                   (-45 tt)
 IM3 with M3 off (dBc)                      -63.97   -59.43   -58.98   -65.26   X      .ci/run, im3
-improvement after the             >= 10    8.1      2.90     4.69     14.53    X      .ci/run, im3
+improvement after the             >= 10    8.16     2.84     4.69     13.56    X      .ci/run, im3
 calibration (dB)
-tone gain after the calibration   >= 6     6.90     6.16     7.42     7.63     X      .ci/run, im3
+tone gain after the calibration   >= 6     6.90     6.16     7.42     7.62     X      .ci/run, im3
 (dB)
 improvement at the core's DC      >= 10    13.7     8.2      15.7     ..       X      make records
 crossing (dB)                                                                          (core alone)
@@ -225,12 +225,12 @@ figure                            limit    tt       ss_hot   ss_cold  ff_cold  s
 ================================= ======== ======== ======== ======== ======== ====== ===============
 cycles, cal_start edge to         <= 128   126      126      126      126      X      .ci/run, cal
 cal_done
-calibrated code                            32       32       31       34       X      .ci/run, cal
+calibrated code                            32       32       31       33       X      .ci/run, cal
 core's DC g3 crossing (code)               22.41    41.05    46.15    21.03    X      .ci/run, cal
-code error (LSB)                  <= 1     9.59     9.05     15.15    12.97    X      .ci/run, cal
+code error (LSB)                  <= 1     9.59     9.05     15.15    11.97    X      .ci/run, cal
 sensor's crossing from DC sweeps  <= 0.5   0.93     1.87     3.09     0.18     X      .ci/run, sweep
 against the core's (LSB)          (own)
-decision noise, one decision      <= 0.15  32.6     28.7     70.3     50.4     X      .ci/run, sweep
+decision noise, one decision      <= 0.15  32.6     28.7     70.3     50.3     X      .ci/run, sweep
 (LSB rms, estimate)               (own)
 ================================= ======== ======== ======== ======== ======== ====== ===============
 
@@ -330,7 +330,7 @@ s11               -6.26 dB at ss_hot (limit -7)                 the input resist
 nf                5.06 to 7.36 dB (limit 5.5)                   M1 sees 0.80 of the pin voltage, and Rf and the
                                                                 bleeder add noise at the output; about twice
                                                                 the gm per noise is needed within 25 mW
-im3_improvement   3.17 dB at ss_hot after the calibration       the calibration misses the crossing, and at the
+im3_improvement   2.84 dB at ss_hot after the calibration       the calibration misses the crossing, and at the
                   (limit 10); 8.2 dB at the DC crossing         crossing the fixed divider trim cannot follow
                                                                 the output-swing term at ss_hot
 cal_code_error    9.1 to 15.2 LSB (limit 1)                     the sense node's resistance and the first
@@ -341,5 +341,6 @@ sensor_nominal    0.18 to 3.09 LSB (own limit 0.5)              the fifth-order 
                                                                 decision and the level replica's error
 sensor_noise      28.7 to 70.3 LSB rms, estimate (own 0.15)     the slices' channel noise against the sense
                                                                 node's LSB; the floor with integration is near
-                                                                1.1 LSB
+                                                                1.1 LSB, and 20 pF on the sense node with
+                                                                states one cycle apart gives 18 LSB at tt
 ================= ============================================= ===============================================

@@ -267,6 +267,34 @@ on the design as it stood at that step; they are not the sign-off figures.
    to 43.05. The same sweeps print the sense node's resistance as 0.455 kohm, the
    figure behind 3.14 c. Open; see the pending list.
 
+3.16 Decision noise against a larger sense capacitor and faster states (attempts on sensor_noise)
+   Runs: ``sweep.sense_noise`` stand-alone at tt on the netlists of the
+   clean-clone sign-off run of 0e19a8b (drawn core and sensor extracted), code
+   22, scaled by that run's LSB at tt (74.05 nA, 30.1 uV at the sense node's
+   407 ohm). The sense node's capacitance is the bench's (the comparator's
+   sampling capacitors and wiring); the state spacing is the weighting of the
+   decision's four samples. Neither was changed in the design.
+
+   ====================================== ======== ======= ======= ========
+   sense node                             states   total   thermal flicker
+   ====================================== ======== ======= ======= ========
+   1 pF (the sign-off run's bench)        4 cycles 32.55   19.56   26.01
+   5 pF                                   4 cycles 30.52   17.53   24.99
+   20 pF                                  4 cycles 26.35   13.98   22.33
+   1 pF                                   1 cycle  28.60   19.44   20.98
+   20 pF                                  1 cycle  18.25   11.36   14.29
+   ====================================== ======== ======= ======= ========
+
+   (LSB rms per decision, estimates.) Twenty times the capacitance, an RC of 8
+   ns that still settles within a state, takes off a fifth, so the noise is not
+   that of the node's bandwidth but of the slices' channel and flicker noise
+   within the decision's own band. States one cycle apart, which would need the
+   ladders to settle in 20 ns (3.4, 3.14 a), take off another third, mostly of
+   the flicker part. Both together leave 18 LSB against 0.15: the limit needs
+   about 120 times less noise current per LSB of g3 signal, which the analysis
+   of design review G1 already put out of reach of a 128-cycle calibration
+   (a floor near 1.1 LSB even with integration over each state). Not taken.
+
 4. Comparator
 =============
 
@@ -439,7 +467,11 @@ on the design as it stood at that step; they are not the sign-off figures.
       placed the window, and splits the window over decks that run at once:
       1.8 minutes against 4.7 at ff_cold (window of 2 over three decks), and
       1.9 against 3.7 at ss_cold (window of 3 over four decks), with the same
-      crossings. The noise estimate divides by the median LSB of the codes
+      crossings. The window's decks now take the levels that one settling deck
+      found (``sweep.held_levels``, printed to twelve digits) in place of
+      settling again each, over three decks: 2.0 minutes at ff_cold and 1.3 at
+      tt with two runs at once, sensor 0.1838 and 0.9322 LSB against 0.184 and
+      0.9323. The noise estimate divides by the median LSB of the codes
       swept, so it follows the window: at ss_cold 70.26 LSB on codes 43 to 49,
       69.32 on 40 to 48 and 70.3 on 42 to 50.
 
@@ -450,7 +482,13 @@ on the design as it stood at that step; they are not the sign-off figures.
    (``make signoff``), so the stage's run no longer waits a minute for the drawn
    blocks' checks. A 20 ps step in the two-tone window would save a third of
    the auxiliary-off deck's time, but moved its IM3 by 0.07 dB at tt; it is not
-   taken.
+   taken. The clean-clone run of 0e19a8b (f, g with a settling in every window
+   deck, and the configurations at once) took 29.1 minutes: 0.5 for the set-up,
+   23.6 for the rows and 5.0 for the faults, whose DAC fault ran its ff_cold
+   sweep for 3.3 minutes. The calibration there ends at code 33 at ff_cold
+   against 34 before f (a last-bit decision), which moves that corner's IM3
+   from -79.79 to -78.82 dBc; the other codes are unchanged. The held levels of
+   g came after that run.
 
    Tried and not taken. Device bypass: the auxiliary-off two-tone deck gave
    -31.4 dBc against -63.97 dBc and the calibrated code moved from 32 to 44. A
@@ -473,7 +511,7 @@ on the design as it stood at that step; they are not the sign-off figures.
 =====================
 
 The attempts recorded on each row that is still missed are listed below, with
-the figures on the pending list from the clean-clone sign-off run of a6b4f60
+the figures on the pending list from the clean-clone sign-off run of 0e19a8b
 (drawn core and sensor extracted).
 
 =================== ================================================= ==========
@@ -485,14 +523,16 @@ im3_improvement     1.6, 1.7 and 1.8; the calibration's part as       3
                     cal_code_error
 cal_code_error      3.9, 3.11 and 3.14                                3
 sensor_nominal      3.1, 3.7, 3.10 and 3.15                           4
-sensor_mismatch     3.1 (exact slices), 3.13 (Pelgrom split and six   2
-                    replica copies)
-sensor_noise        design review G1 (the floor near 1.1 LSB with     1
-                    integration over each state)
+sensor_mismatch     3.1 (exact slices), 3.13 (Pelgrom split and six   3
+                    replica copies), 3.13 (the later sizing with a
+                    doubled mirror and drain hold, 2 of 20 own-seed
+                    samples outside 2 LSB, not taken)
+sensor_noise        design review G1 (the floor near 1.1 LSB with     3
+                    integration over each state), 3.16 (20 pF on the
+                    sense node; states one cycle apart)
 =================== ================================================= ==========
 
-sensor_mismatch and sensor_noise have fewer than three recorded attempts. They
-stay on the pending list because the analysis above puts their limits below
-what this sensor can reach (1.13 LSB rms of mismatch against a 2 LSB limit on
-every one of 20 samples, and a noise floor near 1.1 LSB against 0.15 LSB), not
-because three attempts were made.
+Each row now has three recorded attempts. sensor_mismatch and sensor_noise
+also stay pending on analysis: 1.13 LSB rms of mismatch against a 2 LSB limit
+on every one of 20 samples (3.13), and a noise floor near 1.1 LSB against 0.15
+LSB (design review G1), with 18 LSB for the best of the attempts in 3.16.

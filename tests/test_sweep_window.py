@@ -21,7 +21,7 @@ class FakeSweep:
     def __init__(self, g3, decision):
         self.g3, self.decision, self.calls = g3, decision, []
 
-    def __call__(self, vdd, km, ka, codes, tag, core=True):
+    def __call__(self, vdd, km, ka, codes, tag, core=True, held=None):
         self.calls.append(list(codes))
         codes = np.array(codes, dtype=float)
         # decision = -((p2 - m2) - 2 (p1 - m1)) with m2 = p1 = m1 = 0

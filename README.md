@@ -34,7 +34,7 @@ attempts and their figures, and `doc/design_review.rst` the review findings.
 ## 1. Results
 
 The figures below come from the whole sign-off run of a clean clone of revision
-a6b4f60 (`.ci/run`, ds_core and g3_sensor extracted, the rest schematic), unless the
+0e19a8b (`.ci/run`, ds_core and g3_sensor extracted, the rest schematic), unless the
 last column names another run. A dash is a corner that was not run.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | run |
@@ -45,16 +45,16 @@ last column names another run. A dash is a corner that was not run.
 | least mu, 10 MHz to 20 GHz | >= 1 | 1.021 | 1.020 | 1.018 | 1.023 | stability deck, extracted |
 | core gain on its own bench (dB) | >= 5.7 (own) | 6.79 | 6.07 | 7.51 | 7.55 | ds_core.toml, extracted |
 | IM3 improvement at the DC crossing, 2.0/2.1 GHz (dB) | >= 10 | 13.7 | 8.2 | 15.7 | - | im3_paths records, extracted core |
-| IM3 after the calibration, 2.0/2.1 GHz, -25 dBm a tone (dBc) | <= -40 | -72.07 | -62.33 | -63.67 | -79.79 | im3, extracted |
+| IM3 after the calibration, 2.0/2.1 GHz, -25 dBm a tone (dBc) | <= -40 | -72.13 | -62.26 | -63.67 | -78.82 | im3, extracted |
 | IM3 with M3 off (dBc) | | -63.97 | -59.43 | -58.98 | -65.26 | im3, extracted |
-| IM3 improvement after the calibration (dB) | >= 10 | 8.1 | 2.90 | 4.69 | 14.53 | im3 (codes 32, 32, 31, 34) |
-| tone gain after the calibration (dB) | >= 6 | 6.90 | 6.16 | 7.42 | 7.63 | im3, extracted |
+| IM3 improvement after the calibration (dB) | >= 10 | 8.16 | 2.84 | 4.69 | 13.56 | im3 (codes 32, 32, 31, 33) |
+| tone gain after the calibration (dB) | >= 6 | 6.90 | 6.16 | 7.42 | 7.62 | im3, extracted |
 | code steps over which the composite g3 falls | 0 | 0 | 0 | 0 | 0 | sweep, extracted |
 | composite g3 zero crossings, codes 0 to 63 | 1 | 1 | 1 | 1 | 1 | sweep, extracted |
 | sensor code from DC sweeps against the core's crossing (LSB) | <= 0.5 (own) | 0.93 | 1.87 | 3.09 | 0.18 | sweep, extracted |
 | sensor code over 20 mismatch samples at tt (LSB) | <= 2 | 3.41 (6 of 20 outside) | - | - | - | sweep, extracted |
-| decision noise, estimate from .noise (LSB rms) | <= 0.15 (own) | 32.6 | 28.7 | 70.3 | 50.4 | sweep, extracted |
-| calibrated code against the core's crossing (LSB) | <= 1 | 9.59 | 9.05 | 15.15 | 12.97 | cal (codes 32, 32, 31, 34) |
+| decision noise, estimate from .noise (LSB rms) | <= 0.15 (own) | 32.6 | 28.7 | 70.3 | 50.3 | sweep, extracted |
+| calibrated code against the core's crossing (LSB) | <= 1 | 9.59 | 9.05 | 15.15 | 11.97 | cal (codes 32, 32, 31, 33) |
 | cycles from cal_start to cal_done | <= 128 | 126 | 126 | 126 | 126 | cal |
 | regulator phase margin (deg) | >= 45 (own) | 62.4 | 69.2 | 63.6 | 63.4 | loop deck |
 | model IM3 with M3 off against the transistors (dB) | <= 3 | 0.74 | 0.89 | 0.58 | 0.60 | model (model against the extracted core) |
@@ -63,12 +63,20 @@ last column names another run. A dash is a corner that was not run.
 | supply power, calibration idle (mW) | <= 25, tt | 22.86 | - | - | - | power deck, warm start |
 
 The calibration in transient does not yet find the crossing: with the drawn sensor it
-ends at codes 31 to 34 against crossings at 21 to 46 (design notes 3.11 and 3.14: the
+ends at codes 31 to 33 against crossings at 21 to 46 (design notes 3.11 and 3.14: the
 sense node's resistance is about 0.4 kohm instead of 10 kohm, and the first bit is taken
 while the sensor's turn-on still moves the core's output). The improvement after the
 calibration is that of those codes; the row at the DC crossing shows what the core gives
 at the code the sensor should find. Near -75 dBc the im3 bench's 20 ns window reaches its
 floor, so the improvement at tt is known to about 2 dB (design notes 5.8).
+
+The whole CI (`bash .ci/run` on a clean clone, empty HOME) of 0e19a8b took 29.1
+minutes on 8 cores: 0.5 for the set-up, 23.6 for the stage's rows (the drawn blocks'
+checks beside them) and 5.0 for its planted faults. Each bench's time at tt in that
+run, with the others running beside it: ac 1.9 minutes, noise 2.0, stability 1.8,
+im3 13.3 (its two decks at once), cal 9.7, sweep 1.5, each of the 20 mismatch samples
+1.1 to 3.3, power 1.9, model 1.4, flow 1.7, loop and logic under 0.1. Design notes
+5.10 give what was changed to get there from 52 minutes.
 
 The DS core and the g3 sensor are drawn (`layout/`), pass DRC and LVS in their own
 configurations (`signoff/ds_core.toml`, `signoff/g3_sensor.toml`), and every bench of
