@@ -95,7 +95,7 @@ The table gives each figure at the four corners. The source column says whether
 a figure comes from the schematic (S), from a simulation with the drawn DS core
 and g3 sensor extracted (X, capacitance only, the other blocks schematic) or from
 the model (M), and names the run that made it. Every figure marked ``.ci/run``
-comes from the whole sign-off run of a clean clone of revision 0e19a8b.
+comes from the whole sign-off run of a clean clone of revision 45310a6.
 
 ================================= ======== ======== ======== ======== ======== ====== ===============
 figure                            limit    tt       ss_hot   ss_cold  ff_cold  source run
@@ -230,7 +230,7 @@ core's DC g3 crossing (code)               22.41    41.05    46.15    21.03    X
 code error (LSB)                  <= 1     9.59     9.05     15.15    11.97    X      .ci/run, cal
 sensor's crossing from DC sweeps  <= 0.5   0.93     1.87     3.09     0.18     X      .ci/run, sweep
 against the core's (LSB)          (own)
-decision noise, one decision      <= 0.15  32.6     28.7     70.3     50.3     X      .ci/run, sweep
+decision noise, one decision      <= 0.15  32.5     28.7     70.3     50.4     X      .ci/run, sweep
 (LSB rms, estimate)               (own)
 ================================= ======== ======== ======== ======== ======== ====== ===============
 

@@ -488,7 +488,13 @@ on the design as it stood at that step; they are not the sign-off figures.
    sweep for 3.3 minutes. The calibration there ends at code 33 at ff_cold
    against 34 before f (a last-bit decision), which moves that corner's IM3
    from -79.79 to -78.82 dBc; the other codes are unchanged. The held levels of
-   g came after that run.
+   g came after that run. The clean-clone run of 45310a6, with them, took 29.0
+   minutes: 0.6 for the set-up, 24.2 for the rows and 4.2 for the faults, with
+   the same figures to the printed digits but the sensor's in the fourth (0.9322
+   against 0.9323 LSB at tt, 0.1838 against 0.184 at ff_cold) and the noise
+   estimates in the last. The rows' part is bound by the cores: the
+   calibrating transients (cal 10.2 minutes at tt, im3 13.9 with its two decks)
+   hold all eight slots from 2 to about 15 minutes.
 
    Tried and not taken. Device bypass: the auxiliary-off two-tone deck gave
    -31.4 dBc against -63.97 dBc and the calibrated code moved from 32 to 44. A
@@ -511,7 +517,7 @@ on the design as it stood at that step; they are not the sign-off figures.
 =====================
 
 The attempts recorded on each row that is still missed are listed below, with
-the figures on the pending list from the clean-clone sign-off run of 0e19a8b
+the figures on the pending list from the clean-clone sign-off run of 45310a6
 (drawn core and sensor extracted).
 
 =================== ================================================= ==========

@@ -34,7 +34,7 @@ attempts and their figures, and `doc/design_review.rst` the review findings.
 ## 1. Results
 
 The figures below come from the whole sign-off run of a clean clone of revision
-0e19a8b (`.ci/run`, ds_core and g3_sensor extracted, the rest schematic), unless the
+45310a6 (`.ci/run`, ds_core and g3_sensor extracted, the rest schematic), unless the
 last column names another run. A dash is a corner that was not run.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | run |
@@ -53,7 +53,7 @@ last column names another run. A dash is a corner that was not run.
 | composite g3 zero crossings, codes 0 to 63 | 1 | 1 | 1 | 1 | 1 | sweep, extracted |
 | sensor code from DC sweeps against the core's crossing (LSB) | <= 0.5 (own) | 0.93 | 1.87 | 3.09 | 0.18 | sweep, extracted |
 | sensor code over 20 mismatch samples at tt (LSB) | <= 2 | 3.41 (6 of 20 outside) | - | - | - | sweep, extracted |
-| decision noise, estimate from .noise (LSB rms) | <= 0.15 (own) | 32.6 | 28.7 | 70.3 | 50.3 | sweep, extracted |
+| decision noise, estimate from .noise (LSB rms) | <= 0.15 (own) | 32.5 | 28.7 | 70.3 | 50.4 | sweep, extracted |
 | calibrated code against the core's crossing (LSB) | <= 1 | 9.59 | 9.05 | 15.15 | 11.97 | cal (codes 32, 32, 31, 33) |
 | cycles from cal_start to cal_done | <= 128 | 126 | 126 | 126 | 126 | cal |
 | regulator phase margin (deg) | >= 45 (own) | 62.4 | 69.2 | 63.6 | 63.4 | loop deck |
@@ -70,12 +70,12 @@ calibration is that of those codes; the row at the DC crossing shows what the co
 at the code the sensor should find. Near -75 dBc the im3 bench's 20 ns window reaches its
 floor, so the improvement at tt is known to about 2 dB (design notes 5.8).
 
-The whole CI (`bash .ci/run` on a clean clone, empty HOME) of 0e19a8b took 29.1
-minutes on 8 cores: 0.5 for the set-up, 23.6 for the stage's rows (the drawn blocks'
-checks beside them) and 5.0 for its planted faults. Each bench's time at tt in that
-run, with the others running beside it: ac 1.9 minutes, noise 2.0, stability 1.8,
-im3 13.3 (its two decks at once), cal 9.7, sweep 1.5, each of the 20 mismatch samples
-1.1 to 3.3, power 1.9, model 1.4, flow 1.7, loop and logic under 0.1. Design notes
+The whole CI (`bash .ci/run` on a clean clone, empty HOME) of 45310a6 took 29.0
+minutes on 8 cores: 0.6 for the set-up, 24.2 for the stage's rows (the drawn blocks'
+checks beside them) and 4.2 for its planted faults. Each bench's time at tt in that
+run, with the others running beside it: ac 1.8 minutes, noise 1.9, stability 1.7,
+im3 13.9 (its two decks at once), cal 10.2, sweep 1.7, each of the 20 mismatch samples
+1.2 to 3.8, power 2.3, model 1.3, flow 2.0, loop and logic under 0.1. Design notes
 5.10 give what was changed to get there from 52 minutes.
 
 The DS core and the g3 sensor are drawn (`layout/`), pass DRC and LVS in their own
