@@ -266,6 +266,17 @@ EXTENSIONS = 8      # at most this many widenings
 SENSOR_DECKS = 3    # decks that share a batch of sensor codes, side by side
 
 
+def widening(codes, quantity, falling):
+    """The WIDEN codes next to the run toward the crossing that quantity has not
+    shown yet, or none once it changes sign; falling says it falls as the code
+    rises (the decision does, the core's g3 rises)."""
+    if np.any(np.sign(quantity) != np.sign(quantity[0])):
+        return []
+    if (quantity[0] < 0) != falling:
+        return list(range(codes[-1] + 1, min(64, codes[-1] + 1 + WIDEN)))
+    return list(range(max(0, codes[0] - WIDEN), codes[0]))
+
+
 def sensor_states_parallel(vdd, km, ka, batch, tag, held):
     """Sensor states on a batch of codes, split over up to SENSOR_DECKS decks
     that run at once on the held levels of one settling: every state is a cold
@@ -293,12 +304,7 @@ def sensor_window(vdd, km, ka, core_points, held=None):
     for extension in range(EXTENSIONS + 1):
         table.update(sensor_states_parallel(vdd, km, ka, batch, f"sweep_{extension}", held))
         codes = sorted(table)
-        decision = np.array([decision_of(table[c]) for c in codes])
-        if np.any(np.sign(decision) != np.sign(decision[0])):
-            break
-        # the decision falls as the code rises, so a positive one crosses above
-        batch = (list(range(codes[-1] + 1, min(64, codes[-1] + 1 + WIDEN))) if decision[0] > 0
-                 else list(range(max(0, codes[0] - WIDEN), codes[0])))
+        batch = widening(codes, np.array([decision_of(table[c]) for c in codes]), falling=True)
         if not batch:
             break
     codes = sorted(table)
@@ -316,10 +322,11 @@ def decision_of(state):
 def sample_window(vdd, km, ka):
     """Core g3 and sensor states of a mismatch sample on the run of codes that
     holds both crossings. A coarse pass every 16 codes interpolates the two
-    crossings (both quantities are within a few per cent of straight lines in the
-    code, so the estimates fall within about half a code); the fine pass takes the codes from FINE_MARGIN below the lower to
-    FINE_MARGIN above the higher, and widens by WIDEN codes toward any crossing that
-    is still outside, at most EXTENSIONS times. Returns the codes, g3 and states."""
+    crossings (both quantities are within a few per cent of straight lines in
+    the code, so the estimates fall within about half a code); the fine pass
+    takes the codes from FINE_MARGIN below the lower to FINE_MARGIN above the
+    higher, and widens toward any crossing still outside (widening), at most
+    EXTENSIONS times. Returns the codes, g3 and states."""
     coarse = [0, 16, 32, 48, 63]
     g3, state, _ = sweep_codes(vdd, km, ka, coarse, "sweep_coarse")
     found = coarse_crossings(coarse, g3) + coarse_crossings(coarse, decision_of(state))
@@ -337,15 +344,7 @@ def sample_window(vdd, km, ka):
         codes = sorted(table)
         g3 = np.array([table[c][0] for c in codes])
         decision = np.array([decision_of(table[c][1]) for c in codes])
-        wider = set()
-        for quantity, falling in ((g3, False), (decision, True)):
-            if np.any(np.sign(quantity) != np.sign(quantity[0])):
-                continue
-            # no sign change yet: g3 rises with the code and the decision falls
-            above = (quantity[0] < 0) != falling
-            wider |= set(range(codes[-1] + 1, min(64, codes[-1] + 1 + WIDEN)) if above
-                         else range(max(0, codes[0] - WIDEN), codes[0]))
-        batch = sorted(wider)
+        batch = sorted(set(widening(codes, g3, falling=False)) | set(widening(codes, decision, falling=True)))
         if not batch:
             break
     codes = sorted(table)
