@@ -5,25 +5,16 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib as bl  # noqa: E402
 import stage  # noqa: E402
-from labsweet import sparams, waveform  # noqa: E402
-
+from labsweet import sparams  # noqa: E402
 
 
 def run():
-    table = waveform.read_wrdata(bl.deck_folder() / "ac.txt", complex_default=True)
-    frequency = table.frequency
-    band = waveform.select_band(frequency, *stage.BAND)
-    if band.sum() < 10:
-        raise bl.BenchError("too few AC points in the band")
-
-    gain_db = 20 * np.log10(np.abs(table.column("gain")[band]))
-    s11 = sparams.s11_from_voltages(table.column("pin")[band], 1.0)
-    s11_db, s11_frequency = sparams.s11_max_db(frequency[band], s11)
+    frequency, gain_db, pin = stage.band_gain_db(bl.deck_folder() / "ac.txt")
+    s11 = sparams.s11_from_voltages(pin, 1.0)
+    s11_db, s11_frequency = sparams.s11_max_db(frequency, s11)
 
     bl.figure("gain_min_db", gain_db.min())
     bl.figure("gain_0g3_db", gain_db[0])

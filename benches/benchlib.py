@@ -24,6 +24,8 @@ CORNERS = {
     "ss_cold_lowrc": ("ss", "low",  "low",  1.62, -40),
     "ff_cold_highrc": ("ff", "high", "high", 1.98, -40),
     "ss_hot_lowrc": ("ss", "low",  "low",  1.62,  85),
+    "ff_hot_high":  ("ff", "low",  "low",  1.98,  85),
+    "tt_hot_low":   ("tt", "nom",  "typical", 1.62, 85),
 }
 
 BLOCKS = ["ds_core", "out_reg", "bias", "aux_dac", "aux_replica", "g3_sensor", "comparator", "logic_io"]

@@ -90,6 +90,7 @@ def run():
         write_trace(vdd, args.trace)
     bl.figure("code", code, "{:d}")
     bl.figure("cycles", cycles, "{:d}")
+    bl.figure("gain_min_db", stage.gain_at_code(vdd, code))
     if point is None:
         raise bl.BenchError("the core's g3 does not cross zero over codes 0 to 63, so the code error is undefined")
     bl.figure("core_crossing_code", point)

@@ -19,12 +19,12 @@ MODELS = bl.PDK / "continuous"
 # Device groups: label, term of the split, side (core g3 or sensor decision),
 # model, W and L of one device (um), instance paths. A group whose devices share
 # one node moves together, so its sigma is that of one device over sqrt(count).
-CORE = [("core M1", "core pair", "xfix.xcore.xm1", "nfet_01v8", 180, 0.18),
+CORE = [("core M1", "core pair", "xfix.xcore.xm1", "nfet_01v8", 240, 0.18),
         ("core M3", "core M3 against aux_replica", "xfix.xcore.xm3", "nfet_01v8", 360, 0.2),
-        ("core M2", "core pair", "xfix.xcore.xm2", "nfet_01v8", 480, 0.15),
-        ("core bleeder", "core pair", "xfix.xcore.xmbl", "pfet_01v8", 192, 0.3)]
-SLICE = [("xm1", "nfet_01v8", 15, 0.18), ("xm3", "nfet_01v8", 30, 0.2),
-         ("xm2", "nfet_01v8", 40, 0.15), ("xmb", "pfet_01v8", 16, 0.3)]
+        ("core M2", "core pair", "xfix.xcore.xm2", "nfet_01v8", 300, 0.15),
+        ("core bleeder", "core pair", "xfix.xcore.xmbl", "pfet_01v8", 420, 0.3)]
+SLICE = [("xm1", "nfet_01v8", 20, 0.18), ("xm3", "nfet_01v8", 30, 0.2),
+         ("xm2", "nfet_01v8", 25, 0.15)]
 SENSOR = [("drain-hold P", "drain hold", "xfix.xsens.xcgp", "nfet_03v3_nvt", 400, 0.9),
           ("drain-hold N", "drain hold", "xfix.xsens.xcgn", "nfet_03v3_nvt", 400, 0.9),
           ("drain-hold diode", "drain hold", "xfix.xsens.xcgd", "nfet_03v3_nvt", 5, 0.9),
@@ -40,7 +40,7 @@ SENSOR = [("drain-hold P", "drain hold", "xfix.xsens.xcgp", "nfet_03v3_nvt", 400
           ("aux source 2", "ladder current", "xfix.xsens.xda.xpsrc2", "pfet_01v8", 64, 4)]
 RESISTORS = ([(f"main ladder {index}", "ladder taps", f"xfix.xsens.xlm.xr{index}", 14, 75.6) for index in range(1, 7)]
              + [(f"aux ladder {index}", "ladder taps", f"xfix.xsens.xla.xr{index}", 14, 75.6) for index in range(1, 7)])
-DAC_UNIT = ("pfet_01v8", 7.5, 4)
+DAC_UNIT = ("pfet_01v8", 24, 2)
 
 
 def matching():
@@ -75,9 +75,9 @@ def dac_units():
 
     def walk(prefix, cell):
         if cell == "dac_unit":
-            paths.append(f"{prefix}.xps")
-        elif cell == "dac_half":
             paths.extend([f"{prefix}.xps1", f"{prefix}.xps2"])
+        elif cell == "dac_half":
+            paths.extend([f"{prefix}.xps{index}" for index in range(1, 5)])
         else:
             half = {"dac_x2": "dac_unit", "dac_x4": "dac_x2", "dac_x8": "dac_x4",
                     "dac_x16": "dac_x8", "dac_x32": "dac_x16"}[cell]
@@ -128,8 +128,8 @@ def run():
     for label, term, path, model, w, l in CORE:
         groups.append((label, term, "core", [device(path, model)], sigma_vt(constants, model, w, l), False))
     groups.append(("aux_replica", "core M3 against aux_replica", "core",
-                   [device(f"xfix.xrep.xmr{index}", "nfet_01v8") for index in range(1, 7)],
-                   sigma_vt(constants, "nfet_01v8", 360, 0.2) / np.sqrt(6), False))
+                   [device(f"xfix.xrep.xmr{index}", "nfet_01v8") for index in range(1, 4)],
+                   sigma_vt(constants, "nfet_01v8", 360, 0.2) / np.sqrt(3), False))
     groups.append(("sensor replica", "slices' M3 against the sensor's replica", "sensor",
                    [device(f"xfix.xsens.xmra{index}", "nfet_01v8") for index in range(1, 7)],
                    sigma_vt(constants, "nfet_01v8", 360, 0.2) / np.sqrt(6), False))
@@ -147,12 +147,12 @@ def run():
         groups.append((label, term, "sensor", [device(path, model)], sigma_vt(constants, model, w, l), False))
     for label, term, path, w, l in RESISTORS:
         groups.append((label, term, "sensor", [resistor(path)], constants["res_generic_po"] / np.sqrt(w * l), True))
-    # Every sense-side unit steps together; the units that are on at the crossing
-    # set the output, so one unit's sigma is divided by the root of their count,
-    # and the core side adds the same again.
+    # Every sense-side pfet steps together; the units that are on at the crossing
+    # set the output, so one pfet's sigma is divided by the root of their count
+    # (two pfets a unit on the sense side, one on the core side, which adds its own).
     units_on = code + 4
     groups.append(("DAC sense output", "DAC units", "sensor", [device(path, DAC_UNIT[0]) for path in dac_units()],
-                   sigma_vt(constants, *DAC_UNIT) * np.sqrt(2 / units_on), False))
+                   sigma_vt(constants, *DAC_UNIT) * np.sqrt(1 / (2 * units_on) + 1 / units_on), False))
 
     control = sweep.settle(vdd)
     for neighbour in (code - 1, code, code + 1):

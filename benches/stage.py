@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib as bl  # noqa: E402
+from labsweet import waveform  # noqa: E402
 
 PERIOD = 20e-9                      # 50 MHz clock
 TONE_LOW, TONE_HIGH = 2.0e9, 2.1e9
@@ -55,6 +56,32 @@ def crossing_search(vdd):
     raise bl.BenchError("the crossing search printed neither a crossing nor its note")
 
 
+def band_gain_db(path):
+    """Gain in dB over BAND from an ac deck's wrdata table of gain and pin."""
+    table = waveform.read_wrdata(path, complex_default=True)
+    band = waveform.select_band(table.frequency, *BAND)
+    if band.sum() < 10:
+        raise bl.BenchError(f"{path}: too few AC points in the band")
+    return table.frequency[band], 20 * np.log10(np.abs(table.column("gain")[band])), table.column("pin")[band]
+
+
+def gain_at_code(vdd, code):
+    """Least gain over BAND of the analog top held at a code: the ac deck with
+    the code set in place of its crossing search."""
+    text = (bl.ROOT / "benches" / "ac.sp").read_text().splitlines()
+    body = [line.replace(".include spice/", f".include {bl.SPICE}/") for line in text[1:]
+            if line.strip().lower() != ".end" and "crossing.inc" not in line]
+    deck = "\n".join(body)
+    levels = [f"alter v_code{bit}{suffix} dc = {vdd * (((code >> bit) & 1) ^ (suffix == '_b'))}"
+              for bit in range(6) for suffix in ("", "_b")]
+    if "\nac dec" not in deck:
+        raise bl.BenchError("benches/ac.sp holds no ac analysis to run at a code")
+    deck = deck.replace("\nac dec", "\n" + "\n".join(levels) + "\nac dec", 1)
+    bl.run_deck("ac_code", deck)
+    _, gain_db, _ = band_gain_db(bl.workdir() / "ac.txt")
+    return gain_db.min()
+
+
 def code_at_crossing(vdd):
     """The code nearest the core's DC g3 crossing."""
     point = crossing_search(vdd)
@@ -66,9 +93,8 @@ def code_at_crossing(vdd):
 
 # ------------------------------------------------------------ whole stage in transient
 ENABLE_AT = 20e-9
-# The output level settles to 2 mV within 2.2 (ff_cold) to 4.9 us (ss_cold) of
-# enable, the regulator slewing its 14 pF after the main gate's 160 ns feed. The
-# calibration starts when it is within about 10 mV, and the tones come after it.
+# The output level settles to 2 mV within 3.3 (tt) to 5.1 us (ss_cold) of
+# enable, the regulator slewing its 14 pF after the main gate's 200 ns feed.
 CAL_AT = 3.0e-6
 # Benches that need no enable edge start warm: enable is high through the
 # operating point, so the analog blocks start settled. The sequencer's

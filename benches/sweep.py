@@ -2,6 +2,7 @@
 # sweep.py    DC code sweep: core g3, sensor decision, crossings
 # ==========================================================================
 
+import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -366,8 +367,25 @@ def replica_levels(vdd):
         raise bl.BenchError(f"replica level missing: {exc}") from exc
 
 
+def core_figures(points, g3):
+    """The figures of the core's g3 over every code."""
+    bl.figure("g3_falls", int(np.sum(np.diff(g3) < 0)), "{:d}")
+    bl.figure("g3_crossings", len(points), "{:d}")
+    bl.figure("g3_code0_ma_v3", g3[0] * 1e3)
+    bl.figure("g3_code63_ma_v3", g3[-1] * 1e3)
+
+
 def run():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--core", action="store_true", help="the core's g3 and its crossings alone")
+    args = parser.parse_args()
     name, vdd, temp = bl.corner()
+    if args.core:
+        points, g3 = stage.core_crossing(vdd)
+        core_figures(points, g3)
+        if points:
+            bl.figure("core_crossing_code", points[0])
+        return
     # The core's DC g3 is defined at equal gate offsets; the RF weights only show
     # the divider trim k_a / k_m.
     km_rf, ka_rf = gain_weights(vdd)
@@ -416,12 +434,9 @@ def run():
 
     if not sample:
         core_points = all_points
-        bl.figure("g3_falls", int(np.sum(np.diff(g3_all) < 0)), "{:d}")
-        bl.figure("g3_crossings", len(core_points), "{:d}")
+        core_figures(core_points, g3_all)
         bl.figure("k_main", km_rf)
         bl.figure("k_aux", ka_rf)
-        bl.figure("g3_code0_ma_v3", g3_all[0] * 1e3)
-        bl.figure("g3_code63_ma_v3", g3_all[-1] * 1e3)
     if core_points:
         bl.figure("core_crossing_code", core_points[0])
     if sensor_points:

@@ -60,7 +60,8 @@ cal_done     output    high while the code is the result of a finished
 ============ ========= ==========================================================
 
 A cal_start level held through reset, a pulse while enable is low and a pulse
-during a calibration start nothing.
+that rises before cycle 124 of a calibration start nothing. A pulse that rises
+in cycle 124 or 125 starts a new calibration as soon as cal_done has risen.
 
 4. Operating conditions
 =======================

@@ -6,7 +6,7 @@ Labsweet stage: design
 ===========
 
 Labsweet is a single-ended shunt-feedback gain stage for 0.3 to 2.4 GHz on SKY130.
-A cascoded common-source main device (M1, nfet_01v8, 36 fingers of 5 um at
+A cascoded common-source main device (M1, nfet_01v8, 48 fingers of 5 um at
 L 0.18 um, about 11.5 mA) and an auxiliary device (M3, nfet_01v8, 36 fingers of
 10 um at L 0.2 um, weak inversion) share the cascode node ``mid``, and the
 cascode M2 carries their whole current to the output. The positive
@@ -24,22 +24,25 @@ block          contents
 ds_core        M1, M3, M2 (cascode, 60 fingers of 5 um at L 0.15 um), pfet
                bleeder at ``out`` (50 fingers of 8.4 um at L 0.3 um, 5 to
                8.5 mA), RL 180 ohm, Rf 250 ohm with Cf 4 pF, Cout 5 pF, main
-               gate fed through Cc_m 1.5 pF against its own gate capacitance
+               gate fed through Cc_m 2.0 pF against its own gate capacitance
                (k_m 0.80), auxiliary gate through Cc_a 8.7 pF (k_a 0.91), bias
                feeds through 80 and 20 kohm, RC filter on the cascode gate,
                10 kohm from ``rf_in`` and 3 kohm from ``rf_out`` to vss
 out_reg        output-level regulator: degenerated nfet pair with a pfet
                mirror (4 uA), sensing ``out`` through 100 kohm and 0.1 pF and
                driving the bleeder's gate against vb_out
-bias           20 uA reference, one-finger replica of M1 under an M2-density
-               cascode (vb_main), cascode bias (vb_casc, 100 uA in a diode
-               over 5 kohm), output level vb_out from a divider between vdd
-               and the mid replica, unit references for the sensor and the
-               DAC, mid-rail divider, all gated by enable
-aux_dac        6-bit binary DAC of 3 uA pfet units with two matched outputs,
-               3.5 units of base and a half unit steered out during a trial
-aux_replica    diode replica of M3 (same device) turning the DAC current into
-               vb_aux
+bias           20 uA reference behind a transmission gate, one-finger
+               replica of M1 under an M2-density cascode (vb_main), cascode
+               bias (vb_casc, 100 uA in a diode over 5 kohm), output level
+               vb_out from a divider between vdd and the mid replica, unit
+               references for the sensor, a Widlar copy of the reference for
+               the DAC unit, mid-rail divider, all gated by enable
+aux_dac        6-bit binary DAC of pfet units (one pfet to the core's output
+               and two to the sensor's, about 23 uA each at tt), their bias
+               diode of two unit pfets, 3.5 units of base and a half unit
+               steered out during a trial
+aux_replica    diode replica of M3 (three copies of the device) turning the
+               DAC current into vb_aux
 g3_sensor      its own M3 replica on the DAC's second output, two resistor
                ladders, eight core slices weighted 1:3:3:1, P - N subtraction
                into a sampled sense node
@@ -58,7 +61,7 @@ logic_io       input buffers, switch drivers with both polarities, a 4 ns
 2.1 Sensor
 ----------
 
-Each sensor unit is a 1/12 slice of the whole core: three fingers of M1, three
+Each sensor unit is a 1/12 slice of the whole core: four fingers of M1, three
 of M3 and five of M2, at the core's current densities and with the core's bias
 nodes. The bleeder is not sliced, because it sits at the core's output, where the
 slices' drains are held. Only an exact slice reproduces the interaction at
@@ -67,7 +70,7 @@ as much g3 as M1's gate does. The core's DC g3 is defined once, at equal offsets
 at the two gates, and the sweep bench and the sensor both use that definition:
 the main and auxiliary gates of the units are offset by two equal ladders around
 vb_main and the sensor's own M3 replica (six copies of M3 on the DAC's second
-output), with a step d near 16 mV at tt. Units at +1.5d (weight 1) and -0.5d
+output, which carries twice the core's), with a step d near 16 mV at tt. Units at +1.5d (weight 1) and -0.5d
 (weight 3) feed node P, units at +0.5d (3) and -1.5d (1) feed the sense node N.
 The sum P - N cancels every term below the third. Reversing the ladder current
 flips the odd terms. The decision quantity is
@@ -192,8 +195,30 @@ cost headroom. The bleeder supplies the rest from vdd into ``out``. The
 regulator (out_reg) holds ``out`` at vb_out by driving the bleeder's gate, so the
 split between RL and the bleeder follows RL's corner and the supply. vb_out is
 lvl + 0.42 (vdd - lvl), where lvl replicates ``mid``. It is 1.04 V at tt,
-1.08 V at ff_cold and 0.95 V at ss_hot, where the bleeder reaches its full
-current and ``out`` settles near 0.93 V.
+1.08 V at ff_cold, 0.95 V at ss_hot and 0.94 V at ss_cold. At ss_hot and
+ss_cold the bleeder reaches its full current and ``out`` settles 32 and 54 mV
+below vb_out.
+
+3.3 Gain and crossing over the ranges
+-------------------------------------
+
+M1 runs at 240 uA a finger. At 320 uA a finger the device is velocity-saturated,
+its gm follows its width far more than its current (one finger at ss, 85 C
+gains 5 % of gm from 320 to 500 uA), and the gain at 85 C with low resistors
+fell to 4.5 dB. A bias that raises the current when hot cannot restore gm in
+that region, so the width was raised instead. The wider device has about twice
+the negative g3, and the crossing needs 100 to 420 uA of auxiliary current over
+the corners of the ranges, against 60 to 140 uA before.
+
+The DAC unit therefore follows the need. Its bias diode of two unit pfets sits
+on a Widlar copy of the 20 uA reference (16 reference devices over a
+res_high_po of 1.6 um), whose current rises when hot and when the resistors are low, as
+the crossing's need does (``mid`` sits lower then). The unit is about 7.6 uA of
+M3 current at tt, and the crossings lie between codes 15 and 52 over the
+corners of the ranges (``doc/records/crossings.txt``, schematic). The core's
+replica holds three copies of M3 and the sensor's six, so the DAC's sense
+output carries twice its core output, and the idle supply current pays only
+for the core's.
 
 4. Loops and start-up
 =====================

@@ -108,6 +108,43 @@ on the design as it stood at that step; they are not the sign-off figures.
    ss_cold and ff_cold in the stability bench's S-parameter deck, phase margin 62
    to 69 degrees.
 
+1.14 At 85 C the gain fell below 6 dB, and fast silicon at 1.62 V had no crossing
+   Stand-alone ac decks with the crossing search (schematic, the stage as it
+   stood at a08d247): 4.45 dB at ss, 1.62 V, 85 C with low resistors and
+   capacitors (crossing 56.2), 5.39 dB and no crossing at ff, 1.62 V, 85 C, low
+   (the search took code 63), 6.02 dB at ff, 1.98 V, 85 C, low (45.2) and
+   6.26 dB at tt, 1.62 V, 85 C (49.2); the extracted core reads about 0.5 dB
+   less. M1 carried 11.1 to 11.6 mA at each of them, but its gm was 48 to 56 mS
+   against 73 mS at ff_cold. Runs on copies of ``spice/``, at ss_hot_lowrc and
+   tt unless named:
+
+   a. More current in M1, the replica's source 1.15 to 1.6 times wider: gm fell
+      from 48.4 to 43.9 mS at ss_hot_lowrc, because ``mid`` sank (0.37 to
+      0.31 V) and the bleeder ran out of drive. With ``mid`` held higher (the
+      level resistor 1.45 times longer), 1.4 times the current gave 50.7 and
+      51.0 mS. One finger at ss, 85 C and Vds 0.45 V gives 49.6 mS (scaled to
+      36 fingers) at 320 uA and 51.9 mS at 500 uA: at this current density M1
+      is velocity-saturated, so a bias whose current rises when hot or when
+      the resistors are low cannot hold gm RL.
+   b. ``mid`` raised by a longer level resistor (1.1 to 1.3 times): 0.4 dB more
+      at ss_hot_lowrc and the crossing there from 56 to 41, but vb_casc then
+      rises too, and its pfet source already has 0.18 V at ss_cold. Not taken.
+   c. RL 240 and 300 ohm: 0.5 and 0.85 dB more at every corner; with Rf 1.2
+      times longer as well, 1.0 dB more but S11 -7.8 dB at ss_hot_lowrc. Not
+      enough alone; not taken.
+   d. M1 45, 48 and 72 fingers at the same current (Cc_m scaled to keep k_m
+      near 0.80): 6.28, 6.75 and 9.37 dB at ss_hot_lowrc, but the crossing left
+      the codes at every corner, because the wider device at lower current
+      density has about twice the negative g3 (one finger at tt: g3/gm -1.35
+      V^-2 at 320 uA, -2.31 at 250 uA). Taken at 48 fingers, with the DAC of
+      2.6.
+
+   With 48 fingers and the DAC of 2.6 the extracted stage reads 6.86 dB at
+   ss_hot_lowrc and 8.50 to 9.94 dB at the other locked corners, 7.65 to
+   8.76 dB with fast and typical silicon at 85 C (``signoff sim`` of the ac
+   bench), and the crossing lies at codes 16 to 51 (core_sweep). S11 is now
+   -7.44 dB or lower at every corner, and NF 5.45 dB at tt.
+
 2. Bias and DAC
 ===============
 
@@ -126,6 +163,35 @@ on the design as it stood at that step; they are not the sign-off figures.
 2.4 vb_main drifted by 20 mV for 1 us after enable
    The cascode bias was 20 uA into 25 kohm with 5 pF behind it. 100 uA into
    5 kohm settles it in about 30 ns.
+
+2.5 The reference and the DAC's bias starved at ss, -40 C
+   At ss, 1.62 V, -40 C the reference's enable switch, an nfet with its source
+   0.8 V above its body, passed 15.7 uA of the 20 uA while the bench's source
+   drove the pin to 5.6 V, so M1 carried 8.75 mA there. The DAC's bias diode,
+   four 1 um pfets at L 4 um, needed 1.5 V of Vsg and left its 12 uA nfet sink
+   0.12 V, so the unit was 40 % low and the crossing sat at code 43.6 (bias op
+   decks on the schematic). Fix: a pfet beside the enable switch (a
+   transmission gate), and the DAC bias of 2.6. M1 now has its full current at
+   ss_cold, and the bleeder reaches its full drive there: ``out`` settles
+   54 mV under vb_out (32 mV at ss_hot), and the regulator's loop gain falls to
+   15 dB, still with 69 degrees of phase margin (loop bench).
+
+2.6 The DAC unit follows the crossing's need
+   With M1 at 48 fingers the auxiliary current at the crossing is 100 uA at
+   ss_cold, 170 uA at tt and 235 to 420 uA at 85 C (the lowest at ss_hot, the
+   highest at ff, 1.62 V, low resistors). A fixed unit at 7.3 uA of M3 current
+   would have put the crossings at codes 9 to 53. The unit now comes from a
+   Widlar copy of the reference (16 reference devices over a short
+   res_high_po), which gives 0.81 times its tt current at ff, -40 C, high
+   resistors and 1.22 times at ss, 85 C, low, and the crossings lie between 15
+   and 52 (schematic). Its diode is two unit pfets, so a unit carries half the
+   Widlar current at every corner. A weak-inversion Widlar with its own 20 uA
+   diode (W/L 100) rose no faster with temperature, 17 % from -40 to 85 C at
+   ff, and was not taken. At W/L 12 a unit pfet keeps its Vov near 0.16 V at
+   ss_cold, which leaves the Widlar sink 0.16 V. The unit is three times the
+   old one, so the core's replica was cut from six copies of M3 to three, and
+   the DAC's core output carries half of its sense output. The idle power at tt
+   is 23.48 mW (``signoff sim`` of the power bench, extracted).
 
 3. Sensor
 =========

@@ -150,11 +150,25 @@ H2   NF fails at every corner; k_m = 0.80 pays    critical Not taken: building t
      definition at unequal offsets give 5.4 dB)            than the two the plan allows; NF stays pending
 H3   Gain 5.4 dB and S11 -5.3 dB at ss_hot        critical As H2; the extracted core reads 0.3 to 0.6 dB    ac bench on the extracted core at every corner        pending at ss_hot
                                                            more gain than the estimated wire loads gave
-H4   The regulator runs out of range at ss_cold   major    Longer, wider input pair at 12 uA: out within    loop bench prints out and vb_out at every corner;     met (5 mV at ss_cold)
-     (out 66 mV under vb_out, tail in triode)              5 mV of vb_out at ss_cold, 30 mV at ss_hot       row regulator_phase_margin
+H4   The regulator runs out of range at ss_cold   major    Longer, wider input pair at 12 uA: out within    loop bench prints out and vb_out at every corner;     out 54 mV under vb_out at
+     (out 66 mV under vb_out, tail in triode)              5 mV of vb_out at ss_cold, 30 mV at ss_hot       row regulator_phase_margin                            ss_cold, the bleeder at
+                                                                                                                                                                  full drive (notes 2.5)
 H5   The output level settles in 2.3 to 3.8 us,   minor    12 uA tail slews the 4 pF at 3 V/us: out within  enable transient at four corners (0.86 to 1.75 us)    met; the pins table
      longer than a calibration                             2 mV in 1.75 us at ss_cold                                                                             gives 2 us
 H6   Residuals on two scales                      minor    Records give the improvement from the IM3        ``make records`` output                               done
                                                            phasors directly, and the residual parts in
                                                            units of the fitted line's aux-off g3
+==== ============================================ ======== ================================================ ===================================================== ==========================
+
+7. Findings on the landed stage
+===============================
+
+The finding below came from runs of the benches at the crossings of the
+specification's ranges.
+
+==== ============================================ ======== ================================================ ===================================================== ==========================
+id   failing case                                 severity fix                                              test or run                                           status
+==== ============================================ ======== ================================================ ===================================================== ==========================
+J8   Gain 4.45 dB at ss_hot_lowrc; no crossing at major    M1 48 fingers; Widlar-fed DAC unit, three times  rows gain, gain_hot, gain_calibrated, g3_rising_hot,  met
+     ff, 1.62 V, 85 C                                      larger (design notes 1.14, 2.6)                  g3_one_crossing_hot; ``crossings.py`` record
 ==== ============================================ ======== ================================================ ===================================================== ==========================

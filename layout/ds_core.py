@@ -15,13 +15,13 @@ ROOT = Path(__file__).resolve().parent.parent
 # nf fingers, as in the schematic. A change of the core's sizes is an edit
 # of this table only.
 #          instance   w (um)  l (um)  nf
-M1     = ("xm1",     180.0,   0.18,   36)   # mid / gate_m / vss
+M1     = ("xm1",     240.0,   0.18,   48)   # mid / gate_m / vss
 M3     = ("xm3",     360.0,   0.20,   36)   # mid / gate_a / vss
 M2     = ("xm2",     300.0,   0.15,   60)   # out / gate_c / mid
 MBL    = ("xmbl",    420.0,   0.30,   50)   # out / vb_bleed / vdd, pfet
 
 #          instance   w (um)  l (um)        cap_mim_m3_1, top plate first
-CCM    = ("xccm",     27.0,   27.0)         # gate_m / rf_in
+CCM    = ("xccm",     31.2,   31.2)         # gate_m / rf_in
 CCA    = ("xcca",     66.0,   66.0)         # gate_a / rf_in
 CFB    = ("xcfb",     45.0,   45.0)         # vb_bleed / vdd
 CFC    = ("xcfc",     45.0,   45.0)         # gate_c / vss

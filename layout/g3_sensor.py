@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Every size comes from spice/g3_sensor.spice. MOS w is the total width over
 # nf fingers, as in the schematic.
 #            instance   w (um)  l (um)  nf
-UNIT_M1   = ("xm1",     15.0,   0.18,   3)    # g3_unit: mid / gate_m / vss
+UNIT_M1   = ("xm1",     20.0,   0.18,   4)    # g3_unit: mid / gate_m / vss
 UNIT_M3   = ("xm3",     30.0,   0.20,   3)    # g3_unit: mid / gate_a / vss
 UNIT_M2   = ("xm2",     25.0,   0.15,   5)    # g3_unit: drain / vb_casc_s / mid
 LEV_MBL   = ("xmbl",    35.0,   0.30,   4)    # g3_level: olev / vb_bleed / vdd

@@ -3,14 +3,14 @@
 * ==========================================================================
 
 * ------------------------------------------------------------ unit cell
-* One unit is a pfet w 7.5 l 4 for each output, about six times the bias
-* diode's w 1 unit (16 uA at tt). The outputs feed replicas of six copies of
-* M3, so the core's M3 still takes one sixth of it. A single 7.5 um finger
-* carries 5.7 to 6.1 times the 1 um device over the corners; 1 um fingers at
-* L 4 um are a broken model bin.
+* One pfet for the core's replica and two for the sensor's, whose replica holds
+* twice as many copies of M3. W/L 12 keeps the unit's Vov near 0.16 V at ss,
+* -40 C, where |Vt| is 1.15 V, so vp_dac leaves the Widlar sink its headroom at
+* 1.62 V.
 .subckt dac_unit vdd vp_dac out_core out_sense
-xpc    out_core  vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=4 ad=2.18 as=2.18 pd=15.6 ps=15.6
-xps    out_sense vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=4 ad=2.18 as=2.18 pd=15.6 ps=15.6
+xpc    out_core  vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xps1   out_sense vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xps2   out_sense vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
 .ends dac_unit
 
 * Binary groups are repeated units, two of the group below each.
@@ -36,12 +36,14 @@ x2 vdd vp_dac out_core out_sense dac_x16
 .ends dac_x32
 
 * ------------------------------------------------------------ half unit
-* Two units in series give half the current at the same gate drive.
+* Two unit pfets in series give half the current at the same gate drive.
 .subckt dac_half vdd vp_dac out_core out_sense
-xpc1   hc        vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=4 ad=2.18 as=2.18 pd=15.6 ps=15.6
-xpc2   out_core  vp_dac hc  vdd sky130_fd_pr__pfet_01v8 w=7.5 l=4 ad=2.18 as=2.18 pd=15.6 ps=15.6
-xps1   hs        vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=4 ad=2.18 as=2.18 pd=15.6 ps=15.6
-xps2   out_sense vp_dac hs  vdd sky130_fd_pr__pfet_01v8 w=7.5 l=4 ad=2.18 as=2.18 pd=15.6 ps=15.6
+xpc1   hc        vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xpc2   out_core  vp_dac hc  vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xps1   hs1       vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xps2   out_sense vp_dac hs1 vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xps3   hs2       vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xps4   out_sense vp_dac hs2 vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
 .ends dac_half
 
 * ------------------------------------------------------------ steering switch pair
@@ -58,6 +60,12 @@ xds    cell_sense on   dump_sense vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0
 
 .subckt aux_dac vdd vss vp_dac code0 code1 code2 code3 code4 code5
 + code0_b code1_b code2_b code3_b code4_b code5_b trial trial_b sensor_en out_core out_sense
+
+* ------------------------------------------------------------ unit bias
+* Two unit pfets as a diode on the Widlar sink in bias, so every unit carries
+* half the sink's current, whatever the pfet corner.
+xd1    vp_dac vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xd2    vp_dac vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
 
 * ------------------------------------------------------------ base, 3.5 units always on
 xb1    vdd vp_dac bus_core bus_sense dac_x2
@@ -87,10 +95,10 @@ xs5    vdd c5c c5s code5 code5_b bus_core bus_sense dump_core dump_sense dac_ste
 * Both sense-side buses and the core-side dump are opened while the sensor is
 * off. Those units then sit in triode with no current, so the DAC draws only
 * the core's own current while calibration is idle and the code is held. The
-* core output passes an equal switch that is always on: the sense switch
-* dropped 0.5 V at ss, -40 C, and without its twin the sense units lost 0.7 %
-* of their current to the lower Vsd.
-xenc   bus_core   vdd       out_core  vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=12.8 pd=92 ps=104
+* core output passes a switch of the same kind that is always on, at the same
+* current density: the sense switch dropped 0.5 V at ss, -40 C, and without
+* its twin the sense units lost 0.7 % of their current to the lower Vsd.
+xenc   bus_core   vdd       out_core  vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=6.4 pd=46 ps=52
 xens   bus_sense  sensor_en out_sense vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=12.8 pd=92 ps=104
 xendc  dump_core  sensor_en vss       vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=12.8 pd=92 ps=104
 xend   dump_sense sensor_en vss       vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=12.8 pd=92 ps=104

@@ -6,7 +6,10 @@
 + vp_unit vn_unit vp_dac icomp vmid
 
 * ------------------------------------------------------------ reference input
+* A transmission gate, because at ss, -40 C the nfet alone, its source 0.8 V
+* above its body, passed 15.7 uA of the 20 uA.
 xsref  iref   en     vn_unit vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ opens the 20 uA path when disabled
+xsrefp iref   en_b   vn_unit vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmref  vn_unit   vn_unit   vss vss sky130_fd_pr__nfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.6 ps=8.6   $ 20 uA master, L 1 um for matching
 xoffn  vn_unit   en_b   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
@@ -16,9 +19,9 @@ xmpr   vp_unit vp_unit vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1   ad=2.32 as=2.32
 xoffp  vp_unit en     vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * ------------------------------------------------------------ main replica
-* M1 replica is one 5 um finger of the 36 in the core, cascoded by a device of M2's
+* M1 replica is one 5 um finger of the 48 in the core, cascoded by a device of M2's
 * current density, so its drain sits where the core's mid node sits.
-xmpm   vb_main vp_unit vdd vdd sky130_fd_pr__pfet_01v8 w=136.7 l=1 nf=8 ad=19.82 as=24.78 pd=139 ps=173.8 $ 342 uA, 12.3 mA in M1
+xmpm   vb_main vp_unit vdd vdd sky130_fd_pr__pfet_01v8 w=102.4 l=1 nf=8 ad=14.85 as=18.56 pd=104.8 ps=131.1 $ 243 uA, 11.5 mA in M1
 xm2r   vb_main vb_casc mr  vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 nf=2 ad=1.276 as=2.552 pd=10.38 ps=20.76 $ M2 density, 39 uA/um
 xm1r   mr     vb_main vss vss sky130_fd_pr__nfet_01v8 w=5   l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one M1 finger
 xoffm  vb_main en_b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
@@ -45,12 +48,13 @@ xrob   vb_out lvl    vss sky130_fd_pr__res_high_po w=0.35 l=231                 
 xcbo   vb_out vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                        $ 0.2 pF
 
 * ------------------------------------------------------------ DAC unit bias
-* The DAC's unit pfet is w 1 l 4 at 3 uA. Its diode is four units at 12 uA.
-xmnd   vp_dac vn_unit   vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=5.4 ps=5.4  $ 12 uA
-xmpd1  vp_dac vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ four DAC units
-xmpd2  vp_dac vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xmpd3  vp_dac vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xmpd4  vp_dac vp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* A Widlar copy of the reference. The crossing needs more auxiliary current
+* when hot and when the resistors are low (mid sits lower), and the sink's
+* current rises with both: 0.81 times its tt value at ff, -40 C, high
+* resistors, and 1.22 times at ss, 85 C, low. It flows through the DAC's
+* two-unit diode, which holds vp_dac.
+xmwd   vp_dac vn_unit wd  vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.28 as=11.6 pd=69.8 ps=87 $ 16 reference devices
+xrwd   wd     vss    vss sky130_fd_pr__res_high_po w=0.35 l=1.6                                 $ 46 uA at tt
 xoffd  vp_dac en     vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * ------------------------------------------------------------ sensor and comparator supplies

@@ -9,18 +9,20 @@
 * g3 is defined at equal gate offsets, so k_a / k_m (1.14, cubed 1.47) is the trim
 * that puts the 2 GHz null on the DC crossing: the output swing, which the DC
 * definition holds still, adds about -0.5 |g3,main| in phase.
-xccm   gate_m rf_in   sky130_fd_pr__cap_mim_m3_1  w=27  l=27     $ 1.5 pF, divider top
-xrbm   vb_main gate_m vss sky130_fd_pr__res_high_po w=0.35 l=74  $ 80 kohm, Rb (Cc + Cgg) 160 ns
+xccm   gate_m rf_in   sky130_fd_pr__cap_mim_m3_1  w=31.2 l=31.2  $ 2.0 pF, divider top
+xrbm   vb_main gate_m vss sky130_fd_pr__res_high_po w=0.35 l=74  $ 80 kohm, Rb (Cc + Cgg) 200 ns
 
 * ------------------------------------------------------------ aux gate feed
 xcca   gate_a rf_in   sky130_fd_pr__cap_mim_m3_1  w=66  l=66     $ 8.7 pF, k_a near 0.91
 xrba   vb_aux gate_a vss  sky130_fd_pr__res_high_po w=0.35 l=18  $ 20 kohm, Rb (Cc + Cgg) 190 ns
 
 * ------------------------------------------------------------ DS pair
-* M1: 36 fingers of 5 um at 0.18 um, 11.5 mA at Vgs near 1.0 V; L 0.18 rather than
-* 0.15 for the lower gds1. M3: 36 fingers of 10 um at 0.2 um, W/L 1800, so M3 stays
-* in weak inversion up to the top code.
-xm1    mid  gate_m vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.18 nf=36 ad=26.1 as=27.55 pd=190.4 ps=201  $ gm1 near 60 mS
+* M1: 48 fingers of 5 um at 0.18 um (L 0.18 rather than 0.15 for the lower gds1),
+* 240 uA a finger. At 320 uA a finger M1 was velocity-saturated and its gm hardly
+* followed the current, so hot silicon with low resistors lost the gain. M3: 36
+* fingers of 10 um at 0.2 um, W/L 1800, below an inversion coefficient of 0.3 at
+* the top code.
+xm1    mid  gate_m vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.18 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5  $ gm1 near 74 mS
 xm3    mid  gate_a vss vss sky130_fd_pr__nfet_01v8 w=360 l=0.2  nf=36 ad=52.2 as=55.1 pd=370.4 ps=391  $ 72 um2, weak inversion
 
 * ------------------------------------------------------------ cascode

@@ -3,11 +3,11 @@
 * ==========================================================================
 
 * ------------------------------------------------------------ core slice
-* One unit is a 1/12 slice of the core: three fingers of M1, three of M3 and
+* One unit is a 1/12 slice of the core: four fingers of M1, three of M3 and
 * five of M2, at the core's current densities. The bleeder is not sliced,
 * because it sits at the core's output, where the slices' drains are held.
 .subckt g3_unit vdd vss gate_m gate_a vb_casc_s drain
-xm1    mid   gate_m     vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.18 nf=3 ad=2.175 as=2.296 pd=15.87 ps=16.75
+xm1    mid   gate_m     vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4 ad=2.9   as=3.021 pd=21.16 ps=22.04
 xm3    mid   gate_a     vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.2  nf=3 ad=4.35  as=4.592 pd=30.87 ps=32.59
 xm2    drain vb_casc_s  mid vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=3.625 as=4.35  pd=26.74 ps=32.07
 .ends g3_unit

@@ -106,7 +106,7 @@ The pins of the top cell `labsweet` are listed below.
 | iref | input | 20 uA sunk from a source at vdd |
 | clk | input | 50 MHz |
 | enable | input | high runs the stage; low turns every bias off and resets the sequencer to code 32 |
-| cal_start | input | synchronised; a rising edge starts a calibration; a level held through reset, a pulse while disabled and a pulse during a calibration start nothing |
+| cal_start | input | synchronised; a rising edge starts a calibration; a level held through reset, a pulse while enable is low and a pulse that rises before cycle 124 of a calibration start nothing; a pulse that rises in cycle 124 or 125 starts a new calibration as soon as cal_done has risen |
 | code[5:0] | output | auxiliary bias code, 32 after reset |
 | cal_done | output | high while the code is the result of a finished calibration, 126 clock cycles after the cal_start edge |
 
