@@ -95,10 +95,10 @@ xs5    vdd c5c c5s code5 code5_b bus_core bus_sense dump_core dump_sense dac_ste
 * Both sense-side buses and the core-side dump are opened while the sensor is
 * off. Those units then sit in triode with no current, so the DAC draws only
 * the core's own current while calibration is idle and the code is held. The
-* core output passes a switch of the same kind that is always on, at the same
-* current density: the sense switch dropped 0.5 V at ss, -40 C, and without
-* its twin the sense units lost 0.7 % of their current to the lower Vsd.
-xenc   bus_core   vdd       out_core  vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=6.4 pd=46 ps=52
+* core output passes an equal switch that is always on: the sense switch
+* dropped 0.5 V at ss, -40 C, and without its twin the sense units lost 0.7 %
+* of their current to the lower Vsd.
+xenc   bus_core   vdd       out_core  vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=12.8 pd=92 ps=104
 xens   bus_sense  sensor_en out_sense vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=12.8 pd=92 ps=104
 xendc  dump_core  sensor_en vss       vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=12.8 pd=92 ps=104
 xend   dump_sense sensor_en vss       vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=12.8 pd=92 ps=104
