@@ -67,8 +67,11 @@ in cycle 124 or 125 starts a new calibration as soon as cal_done has risen.
 =======================
 
 The stage is specified over the conditions below. Every figure of sections 5 to
-8 is simulated at the corners in the last row, which pair each process extreme
-with the supply and temperature that are worst for it.
+8 is simulated at the five corners in the last row: typical, slow silicon at
+1.62 V hot with both resistor and capacitor corners and cold, and fast silicon at
+1.98 V cold. The gain and the DC g3 crossing are also judged with fast and
+typical silicon at 85 C at both ends of the supply, where they are least and
+highest after ss_hot_lowrc (section 5).
 
 ======================== ====================================================
 condition                value
@@ -81,42 +84,59 @@ source                   50 ohm
 load                     200 ohm in parallel with 150 fF
 tone level (IM3 figures) -25 dBm available per tone from 50 ohm
 corners simulated        tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, high
-                         resistors and capacitors), ss_cold (ss, 1.62 V,
-                         -40 C, high), ff_cold (ff, 1.98 V, -40 C, low)
+                         resistors and capacitors), ss_hot_lowrc (the same
+                         with them low), ss_cold (ss, 1.62 V, -40 C, high),
+                         ff_cold (ff, 1.98 V, -40 C, low)
 ======================== ====================================================
 
-The bias and the output level settle within 2 mV in 5 us after enable (4.9 us at
-ss_cold, 2.7 us at tt), so a calibration should start no earlier than 3 us after
-enable.
+The bias and the output level settle within 2 mV in 5.1 us after enable at
+ss_cold (3.3 us at tt, 2.8 us at ff_cold), so a calibration should start no
+earlier than 5 us after enable. These times come from enable transients of the
+whole stage with the drawn blocks extracted, run once for this revision and not
+kept as a bench.
 
 5. Electrical characteristics
 =============================
 
-The table gives each figure at the four corners. The source column says whether
+The table gives each figure at the five corners. The source column says whether
 a figure comes from the schematic (S), from a simulation with the drawn DS core
 and g3 sensor extracted (X, capacitance only, the other blocks schematic) or from
 the model (M), and names the run that made it. Every figure marked ``.ci/run``
-comes from the whole sign-off run of a clean clone of revision 45310a6.
+comes from the whole sign-off run of a clean clone of revision @REV@.
 
-================================= ======== ======== ======== ======== ======== ====== ===============
-figure                            limit    tt       ss_hot   ss_cold  ff_cold  source run
-================================= ======== ======== ======== ======== ======== ====== ===============
-voltage gain, pin to load,        >= 6     6.74     6.03     7.47     7.50     X      .ci/run, ac
+================================= ======== ======== ======== ======== ======== ======== ====== ===============
+figure                            limit    tt       ss_hot   ss_hot   ss_cold  ff_cold  source run
+                                                             _lowrc
+================================= ======== ======== ======== ======== ======== ======== ====== ===============
+voltage gain, pin to load,        >= 6     9.03     8.50     6.86     9.94     9.72     X      .ci/run, ac
 0.3 to 2.4 GHz, least (dB)
-S11, 0.3 to 2.4 GHz, largest (dB) <= -7    -8.76    -6.26    -8.24    -12.15   X      .ci/run, ac
-NF, 0.3 to 2.4 GHz, largest (dB)  <= 5.5   6.33     7.36     5.21     5.06     X      .ci/run, noise
-least mu, 10 MHz to 20 GHz        >= 1     1.021    1.020    1.018    1.023    X      .ci/run,
-                                                                                      stability
-regulator phase margin (deg)      >= 45    62.4     69.2     63.6     63.4     X      .ci/run, loop
-supply power, calibration idle    <= 25    22.86    ..       ..       ..       X      .ci/run, power
+S11, 0.3 to 2.4 GHz, largest (dB) <= -7    -10.36   -7.44    -9.06    -10.23   -13.82   X      .ci/run, ac
+NF, 0.3 to 2.4 GHz, largest (dB)  <= 5.5   5.45     6.32     7.04     4.34     4.31     X      .ci/run, noise
+least mu, 10 MHz to 20 GHz        >= 1     1.019    1.019    1.026    1.017    1.021    X      .ci/run,
+                                                                                               stability
+regulator phase margin (deg)      >= 45    62.2     69.2     70.9     69.3     63.0     X      .ci/run, loop
+supply power, calibration idle    <= 25    23.48    ..       ..       ..       ..       X      .ci/run, power
 (mW)                              at tt
-================================= ======== ======== ======== ======== ======== ====== ===============
+================================= ======== ======== ======== ======== ======== ======== ====== ===============
 
 The small-signal benches hold the DAC at the code nearest the core's DC g3
-crossing (22, 41, 46 and 21 in the order of the table). Two dots mark a corner
-that the limit does not name and that was not run.
+crossing (21, 32, 41, 16 and 22 in the order of the table). Two dots mark a
+corner that the limit does not name and that was not run.
 
-Figure 1 shows the small-signal curves at the four corners.
+The table below gives the gain and the crossing with fast and typical silicon
+at 85 C (fast with low resistors and capacitors, typical with nominal ones).
+
+================================= ======== ========= ========= ========= ========= ====== ===============
+figure                            limit    ff 1.62 V ff 1.98 V tt 1.62 V tt 1.98 V source run
+================================= ======== ========= ========= ========= ========= ====== ===============
+voltage gain, least (dB)          >= 6     7.65      8.14      8.30      8.76      X      .ci/run, ac
+core's DC g3 crossing (code)               50.6      41.5      39.8      28.1      X      .ci/run,
+                                                                                          core_sweep
+crossings over codes 0 to 63      1        1         1         1         1         X      .ci/run,
+                                                                                          core_sweep
+================================= ======== ========= ========= ========= ========= ====== ===============
+
+Figure 1 shows the small-signal curves at the five corners.
 
 .. image:: img/smallsignal.png
 
@@ -130,31 +150,29 @@ auxiliary device turned off through its bias feed.
 The table gives the two-tone figures at 2.0 and 2.1 GHz, -25 dBm available per
 tone, after one whole-stage calibration (transistors and the sequencer).
 
-================================= ======== ======== ======== ======== ======== ====== ===============
-figure                            limit    tt       ss_hot   ss_cold  ff_cold  source run
-================================= ======== ======== ======== ======== ======== ====== ===============
-IM3 after the calibration (dBc)   <= -40   -72.13   -62.26   -63.67   -78.82   X      .ci/run, im3
+================================= ======== ======== ======== ======== ======== ======== ====== ===============
+figure                            limit    tt       ss_hot   ss_hot   ss_cold  ff_cold  source run
+                                                             _lowrc
+================================= ======== ======== ======== ======== ======== ======== ====== ===============
+IM3 after the calibration (dBc)   <= -40   -69.97   -61.49   -66.66   -68.79   -71.07   X      .ci/run, im3
                                   (-45 tt)
-IM3 with M3 off (dBc)                      -63.97   -59.43   -58.98   -65.26   X      .ci/run, im3
-improvement after the             >= 10    8.16     2.84     4.69     13.56    X      .ci/run, im3
+IM3 with M3 off (dBc)                      -60.98   -56.36   -58.50   -58.12   -62.48   X      .ci/run, im3
+improvement after the             >= 10    9.00     5.13     8.15     10.67    8.59     X      .ci/run, im3
 calibration (dB)
-tone gain after the calibration   >= 6     6.90     6.16     7.42     7.62     X      .ci/run, im3
+tone gain after the calibration   >= 6     9.22     8.65     7.17     10.25    9.83     X      .ci/run, im3
 (dB)
-improvement at the core's DC      >= 10    13.7     8.2      15.7     ..       X      make records
-crossing (dB)                                                                          (core alone)
-================================= ======== ======== ======== ======== ======== ====== ===============
+================================= ======== ======== ======== ======== ======== ======== ====== ===============
 
-At the calibrated code the IM3 figure lies near the floor of the bench's 20 ns
-window (about -75 dBc, set by the tones' leakage while they settle), so the
-improvement after the calibration is known to about 2 dB at tt. The last row is
-what the core gives at the code the calibration should find, from static-code
-runs of the core with its bias, regulator and DAC (``make records``).
-
-Figure 2 shows IM3 against code at 2.0/2.1 GHz, with the core's DC g3 crossing
-marked, from static-code runs of the extracted core at three corners. Figure 3
-shows the model's IM3 against code at 0.3, 1.0 and 2.0 GHz at tt, with the
-transistor points at 2.0/2.1 GHz beside it. Figure 4 shows IM3 against input
-power from the model, with the transistor figures at -25 dBm.
+The calibration ends at codes 32, 35, 63, 31 and 32, far from the crossing at
+most corners (section 7), so the improvement is that of those codes. At the
+core's DC crossing itself the improvement is 10.2 dB at tt, 5.5 dB at ss_hot and
+6.6 dB at ss_cold (``make records``, extracted core alone), and the 2 GHz IM3
+minimum lies above the crossing, at codes 40, 56 and 56. Figure 2
+shows IM3 against code at 2.0/2.1 GHz, with the core's DC g3 crossing marked,
+from static-code runs of the extracted core. Figure 3 shows the model's IM3
+against code at 0.3, 1.0 and 2.0 GHz at tt, with the transistor points at
+2.0/2.1 GHz beside it. Figure 4 shows IM3 against input power from the model,
+with the transistor figures at -25 dBm.
 
 The Volterra model (``benches/model.py``, ``python/labsweet/volterra.py``) is
 fitted at each corner from simulations of the core with its bias, regulator, DAC
@@ -165,40 +183,41 @@ third-order currents at the mixing frequencies. Its IM3 with the auxiliary
 device off is compared with a two-tone transient of the same fixture at every
 corner (row model_agreement, at most 3 dB).
 
-================================= ======== ======== ======== ======== ======== ====== ===============
-figure                            limit    tt       ss_hot   ss_cold  ff_cold  source run
-================================= ======== ======== ======== ======== ======== ====== ===============
-IM3 with M3 off, model (dBc)               -64.77   -60.22   -59.61   -65.76   M      .ci/run, model
-IM3 with M3 off, transistors               -64.03   -59.33   -59.03   -65.16   X      .ci/run, model
+================================= ======== ======== ======== ======== ======== ======== ====== ===============
+figure                            limit    tt       ss_hot   ss_hot   ss_cold  ff_cold  source run
+                                                             _lowrc
+================================= ======== ======== ======== ======== ======== ======== ====== ===============
+IM3 with M3 off, model (dBc)               -61.57   -57.16   -59.06   -59.07   -62.91   M      .ci/run, model
+IM3 with M3 off, transistors               -60.98   -56.29   -58.49   -58.19   -62.43   X      .ci/run, model
 (dBc)
-model against transistors (dB)    <= 3     0.74     0.89     0.58     0.60     M, X   .ci/run, model
-IM3 at the code nearest the                -82.89   -69.94   -77.03   -87.25   M      .ci/run, model
+model against transistors (dB)    <= 3     0.59     0.87     0.58     0.88     0.48     M, X   .ci/run, model
+IM3 at the code nearest the                -75.07   -64.58   -73.32   -67.85   -75.94   M      .ci/run, model
 crossing, model (dBc)
-least gain, model (dB)            >= 6     6.73     6.01     7.46     7.49     M      .ci/run, model
+least gain, model (dB)            >= 6     9.01     8.48     6.84     9.92     9.70     M      .ci/run, model
 (own)
-================================= ======== ======== ======== ======== ======== ====== ===============
+================================= ======== ======== ======== ======== ======== ======== ====== ===============
 
 The model also splits the residual at the code nearest the crossing into its
 paths, as fractions of M1's own g3 term at 2.0/2.1 GHz (tt, extracted core). The
 direct g3 of the two gates and the output swing nearly cancel, and what is left
-comes from the mid node and the 100 MHz return.
+comes from the 100 MHz return and the mid node.
 
 ======================================== ===================
 path                                     fraction at tt
 ======================================== ===================
-direct g3, M1 and M3 gates               -1.07
-output swing, drain-voltage terms        +0.99 - 0.22j
-100 MHz second-order return              +0.14 + 0.10j
-4.0 and 4.2 GHz second-order returns     +0.01 - 0.02j
-mid node, M2's gate and body terms       +0.18 + 0.16j
+direct g3, M1 and M3 gates               -1.03
+output swing, drain-voltage terms        +0.89 - 0.19j
+100 MHz second-order return              +0.34 + 0.14j
+4.0 and 4.2 GHz second-order returns     +0.04 - 0.10j
+mid node, M2's gate and body terms       +0.19 + 0.17j
 ======================================== ===================
 
-At ss_hot the output-swing term rises to 2.23, which the fixed divider trim
-cannot follow. The model's IIP3 at 2.0/2.1 GHz at tt is 16.4 dBm at code 22 and
-7.4 dBm with M3 off, and between 0.3 and 2.4 GHz its IM3 at code 22 stays between
--79.0 and -83.6 dBc (``make records-model``). Near the crossing the model reads
-deeper than the transistors (-82.9 dBc at code 22 against about -79 dBc from the
-static-code record), because it leaves out the nonlinear capacitances.
+At ss_hot the output-swing term rises to 1.99 against a direct term of -1.30,
+which the fixed divider trim cannot follow, and the model's improvement at the
+crossing is 7.4 dB there against 13.5 dB at tt. The model's IIP3 at 2.0/2.1 GHz
+at tt is 12.5 dBm at code 21 and 5.8 dBm with M3 off, and between 0.3 and
+2.4 GHz its IM3 at code 21 stays between -73.9 and -75.2 dBc (``make
+records-model``).
 
 .. image:: img/im3_code.png
 
@@ -221,32 +240,33 @@ calibration at tt.
 The accuracy figures below compare the calibrated code with the core's own DC g3
 crossing.
 
-================================= ======== ======== ======== ======== ======== ====== ===============
-figure                            limit    tt       ss_hot   ss_cold  ff_cold  source run
-================================= ======== ======== ======== ======== ======== ====== ===============
-cycles, cal_start edge to         <= 128   126      126      126      126      X      .ci/run, cal
+================================= ======== ======== ======== ======== ======== ======== ====== ===============
+figure                            limit    tt       ss_hot   ss_hot   ss_cold  ff_cold  source run
+                                                             _lowrc
+================================= ======== ======== ======== ======== ======== ======== ====== ===============
+cycles, cal_start edge to         <= 128   126      126      126      126      126      X      .ci/run, cal
 cal_done
-calibrated code                            32       32       31       33       X      .ci/run, cal
-core's DC g3 crossing (code)               22.41    41.05    46.15    21.03    X      .ci/run, cal
-code error (LSB)                  <= 1     9.59     9.05     15.15    11.97    X      .ci/run, cal
-sensor's crossing from DC sweeps  <= 0.5   0.93     1.87     3.09     0.18     X      .ci/run, sweep
+calibrated code                            32       35       63       31       32       X      .ci/run, cal
+core's DC g3 crossing (code)               21.29    32.25    41.35    15.91    21.50    X      .ci/run, cal
+code error (LSB)                  <= 1     10.71    2.75     21.65    15.09    10.50    X      .ci/run, cal
+least gain at the calibrated      >= 6     9.22     8.55     7.26     10.17    9.87     X      .ci/run, cal
+code (dB)                         (own)
+sensor's crossing from DC sweeps  <= 0.5   0.26     1.34     6.07     1.23     0.20     X      .ci/run, sweep
 against the core's (LSB)          (own)
-decision noise, one decision      <= 0.15  32.5     28.7     70.3     50.4     X      .ci/run, sweep
+decision noise, one decision      <= 0.15  19.1     18.1     76.4     12.3     31.7     X      .ci/run, sweep
 (LSB rms, estimate)               (own)
-================================= ======== ======== ======== ======== ======== ====== ===============
+================================= ======== ======== ======== ======== ======== ======== ====== ===============
 
 The calibration does not yet find the crossing. Its first decision is taken
 while the sensor's turn-on still moves the core's output, and the sense node's
 resistance is about 0.4 kohm instead of the 10 kohm it was sized for, so one
-LSB moves the comparator's input by about 10 uV. In the run of Figure 5 the
-first decision keeps the top bit at code 32 against a crossing at 22.4, and the
-five later decisions are right.
+LSB moves the sense node by 13 to 78 uV. At ss_hot_lowrc one LSB is also four
+times smaller than at ss_hot (31 against 129 nA of decision current), and the
+sensor's own crossing lies 6 LSB above the core's.
 
 The decision-noise figure is an estimate from ``.noise`` on the sensor's sense
 node, because ngspice's transient is noiseless. No simulated calibration
-therefore shows the code spread that noise and mismatch give in silicon. From
-the kit's matching constants and the noise estimate, that spread is expected
-near 1.6 LSB rms once the sense node meets its design value.
+therefore shows the code spread that noise and mismatch give in silicon.
 
 8. Mismatch
 ===========
@@ -258,13 +278,14 @@ drawn sensor extracted.
 ================================= ======== ==========================================
 figure                            limit    20 samples at tt
 ================================= ======== ==========================================
-sensor's crossing against the     <= 2     0.08 to 3.41, 6 samples outside 2 LSB
-core's, each sample (LSB)
+sensor's crossing against the     <= 2     0.004 to 3.33, 2 samples outside 2 LSB
+core's, each sample (LSB)                  (``.ci/run``, sweep)
 ================================= ======== ==========================================
 
-From the kit's matching constants the sensed crossing spreads by about
-1.13 LSB rms between parts. With the nominal error of 0.93 LSB at tt the 2 LSB
-limit leaves no room.
+From the kit's matching constants (``benches/sensor_split.py``, schematic at
+tt) the sensed crossing spreads by about 1.04 LSB rms between parts, 0.79 of it
+from the slices' M3 against the sensor's replica, so a 2 LSB bound on every one
+of 20 samples leaves little room.
 
 9. Layout
 =========
@@ -282,7 +303,7 @@ common-centroid arrays with dummies.
 block             size (um)      area (mm2)   source
 ================= ============== ============ ==================================
 ds_core           190 x 154      0.029        layout/ds_core.py, DRC and LVS clean
-g3_sensor         389 x 410      0.159        layout/g3_sensor.py, DRC and LVS clean
+g3_sensor         395 x 410      0.162        layout/g3_sensor.py, DRC and LVS clean
 labsweet_cal      71.7 x 71.7    0.0051       OpenROAD flow, sky130hd, 249 cells
 ================= ============== ============ ==================================
 
@@ -326,21 +347,19 @@ its best figure and its reason.
 ================= ============================================= ===============================================
 row               best figure                                   reason
 ================= ============================================= ===============================================
-s11               -6.26 dB at ss_hot (limit -7)                 the input resistance rises with the lower gm at
-                                                                ss_hot; three attempts recorded
-nf                5.06 to 7.36 dB (limit 5.5)                   M1 sees 0.80 of the pin voltage, and Rf and the
-                                                                bleeder add noise at the output; about twice
-                                                                the gm per noise is needed within 25 mW
-im3_improvement   2.84 dB at ss_hot after the calibration       the calibration misses the crossing, and at the
-                  (limit 10); 8.2 dB at the DC crossing         crossing the fixed divider trim cannot follow
+nf                4.31 to 7.04 dB, met at tt, ss_cold and       M1 sees 0.80 of the pin voltage, and Rf and the
+                  ff_cold (limit 5.5)                           bleeder add noise at the output; at 85 C M1's
+                                                                gm is lowest
+im3_improvement   5.13 dB at ss_hot after the calibration       the calibration misses the crossing, and at the
+                  (limit 10); met at ss_cold                    crossing the fixed divider trim cannot follow
                                                                 the output-swing term at ss_hot
-cal_code_error    9.1 to 15.2 LSB (limit 1)                     the sense node's resistance and the first
+cal_code_error    2.8 to 21.7 LSB (limit 1)                     the sense node's resistance and the first
                                                                 decision's timing (section 7)
-sensor_mismatch   3.41 LSB, 6 of 20 samples outside 2 LSB       the slices' and replicas' mismatch (1.13 LSB
-                                                                rms) with 0.93 LSB nominal error at tt
-sensor_nominal    0.18 to 3.09 LSB (own limit 0.5)              the fifth-order shift of the two-amplitude
-                                                                decision and the level replica's error
-sensor_noise      28.7 to 70.3 LSB rms, estimate (own 0.15)     the slices' channel noise against the sense
+sensor_mismatch   3.33 LSB, 2 of 20 samples outside 2 LSB       the slices' and replicas' mismatch
+sensor_nominal    0.20 to 6.07 LSB (own limit 0.5)              the fifth-order shift of the two-amplitude
+                                                                decision and the level replica's error; at
+                                                                ss_hot_lowrc one LSB is a quarter of ss_hot's
+sensor_noise      12.3 to 76.4 LSB rms, estimate (own 0.15)     the slices' channel noise against the sense
                                                                 node's LSB; the floor with integration is near
                                                                 1.1 LSB, and 20 pF on the sense node with
                                                                 states one cycle apart gives 18 LSB at tt

@@ -185,7 +185,9 @@ in phase, output swing  the output swings at RF but is held    k_a / k_m = 1.14 
 
 The trim is fixed, so the part of the output-swing term that varies with the
 corner is left. It is largest at ss_hot, where M2 and the bleeder share 1.2 V
-of headroom.
+of headroom. The trim was set for the 36-finger M1; with 48 fingers (3.3) the
+gain and the output swing are larger, and the 2 GHz IM3 minimum lies above the
+DC crossing (code 40 against 21.3 at tt).
 
 3.2 Output level
 ----------------
@@ -212,10 +214,10 @@ the corners of the ranges, against 60 to 140 uA before.
 
 The DAC unit therefore follows the need. Its bias diode of two unit pfets sits
 on a Widlar copy of the 20 uA reference (16 reference devices over a
-res_high_po of 1.6 um), whose current rises when hot and when the resistors are low, as
-the crossing's need does (``mid`` sits lower then). The unit is about 7.6 uA of
-M3 current at tt, and the crossings lie between codes 15 and 52 over the
-corners of the ranges (``doc/records/crossings.txt``, schematic). The core's
+res_high_po of 1.6 um), whose current rises when hot and when the resistors are
+low, as the crossing's need does (``mid`` sits lower then). The unit is about
+7.6 uA of M3 current at tt, and the crossings lie between codes 14.9 and 51.6
+over the corners of the ranges (``doc/records/crossings.txt``, schematic). The core's
 replica holds three copies of M3 and the sensor's six, so the DAC's sense
 output carries twice its core output, and the idle supply current pays only
 for the core's.

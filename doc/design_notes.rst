@@ -143,7 +143,14 @@ on the design as it stood at that step; they are not the sign-off figures.
    ss_hot_lowrc and 8.50 to 9.94 dB at the other locked corners, 7.65 to
    8.76 dB with fast and typical silicon at 85 C (``signoff sim`` of the ac
    bench), and the crossing lies at codes 16 to 51 (core_sweep). S11 is now
-   -7.44 dB or lower at every corner, and NF 5.45 dB at tt.
+   -7.44 dB or lower at every corner, and NF 5.45 dB at tt. The price is the
+   divider trim of 1.8: the output swing grows with the gain, so the 2 GHz IM3
+   minimum now lies above the DC crossing (code 40 against 21.3 at tt, 56
+   against 32.3 at ss_hot and 15.9 at ss_cold), and the improvement at the DC
+   crossing is 10.2 dB at tt, 5.5 at ss_hot and 6.6 at ss_cold against 13.7,
+   8.2 and 15.7 before (``make records``, extracted core). Re-trimming would
+   take Cc_m down and the gain at ss_hot_lowrc with it, or Cc_a up and S11 at
+   ss_hot with it; neither was made.
 
 2. Bias and DAC
 ===============
@@ -183,9 +190,9 @@ on the design as it stood at that step; they are not the sign-off figures.
    would have put the crossings at codes 9 to 53. The unit now comes from a
    Widlar copy of the reference (16 reference devices over a short
    res_high_po), which gives 0.81 times its tt current at ff, -40 C, high
-   resistors and 1.22 times at ss, 85 C, low, and the crossings lie between 15
-   and 52 (schematic). Its diode is two unit pfets, so a unit carries half the
-   Widlar current at every corner. A weak-inversion Widlar with its own 20 uA
+   resistors and 1.22 times at ss, 85 C, low, and the crossings lie between
+   14.9 and 51.6 (``crossings.py`` record, schematic). Its diode is two unit
+   pfets, so a unit carries half the Widlar current at every corner. A weak-inversion Widlar with its own 20 uA
    diode (W/L 100) rose no faster with temperature, 17 % from -40 to 85 C at
    ff, and was not taken. At W/L 12 a unit pfet keeps its Vov near 0.16 V at
    ss_cold, which leaves the Widlar sink 0.16 V. The unit is three times the
@@ -276,6 +283,11 @@ on the design as it stood at that step; they are not the sign-off figures.
    0.21 to 0.86 LSB nominal in stand-alone sweeps and 2 of 20 own-seed mismatch
    samples outside 2 LSB, but its transient calibration still failed (code 56), and
    it was not taken because the drawn sensor follows the sizing in the tree.
+   With M1 at 48 fingers and the larger DAC unit of 2.6 the same estimate
+   (schematic, code 21) gives 1.04 LSB rms: slices' M3 against the sensor's
+   replica 0.79, other slice devices 0.42, core M3 against aux_replica 0.32,
+   ladder currents 0.26, ladder taps 0.25, core pair 0.15, drain hold 0.11, DAC
+   units 0.04.
 
 3.14 Why the transient calibration misses the DC crossing (attempt on 3.11)
    Runs: ``benches/cal.py`` stand-alone at tt on the schematic (each variant a
@@ -579,18 +591,33 @@ on the design as it stood at that step; they are not the sign-off figures.
    costs nothing to shorten: 0.05, 0.1 and 0.3 us of warm start took the same
    3 minutes, which the 10 ps steps of the window set.
 
+5.11 The model bench took 15 minutes at ss_cold
+   In the first clean-clone run with the wider M1 and the new DAC, the model
+   bench took 15 minutes at ss_cold against 1 to 2 at the other corners, and
+   again under the planted fault bleeder_cap_to_out: every point of its DC
+   sweeps needed dynamic gmin stepping (972 in one fit). Parts of the fit deck
+   run alone at ss_cold showed it at codes 15 to 24 and not at 8 or 32, and it
+   went away with the DAC replaced by an ideal source, or with the core
+   output's always-on switch replaced by a resistor. That switch had been
+   halved to w 40 (with 4 or with 8 fingers alike the sweeps stepped); back at
+   w 80, equal to the sense switch, no point steps and the fit takes 2 minutes,
+   with the same figures. A larger rshunt, looser tolerances, KLU and a higher
+   itl2 did not help.
+
 6. Rows still pending
 =====================
 
 The attempts recorded on each row that is still missed are listed below, with
-the figures on the pending list from the clean-clone sign-off run of 45310a6
-(drawn core and sensor extracted).
+the figures on the pending list from the clean-clone sign-off run of this
+revision (drawn core and sensor extracted). S11 is met at every corner since
+the wider M1 of 1.14 and has left the list.
 
 =================== ================================================= ==========
 row                 attempts recorded                                 count
 =================== ================================================= ==========
-s11, nf             1.6, 1.7 and 1.8 (the core redesigned for the     3
-                    residual, each with its gain, S11 and NF)
+nf                  1.6, 1.7 and 1.8 (the core redesigned for the     4
+                    residual, each with its gain, S11 and NF), 1.14
+                    (M1 48 fingers: met at tt, ss_cold and ff_cold)
 im3_improvement     1.6, 1.7 and 1.8; the calibration's part as       3
                     cal_code_error
 cal_code_error      3.9, 3.11 and 3.14                                3

@@ -115,9 +115,10 @@ def im3_against_power():
 
 
 def small_signal():
-    """Gain, S11 and NF against frequency at the four corners."""
+    """Gain, S11 and NF against frequency at the five corners."""
     figure, axes = plt.subplots(1, 3, figsize=(8.5, 3.0), dpi=110)
-    for corner, colour in (("tt", "C0"), ("ss_hot", "C3"), ("ss_cold", "C1"), ("ff_cold", "C2")):
+    for corner, colour in (("tt", "C0"), ("ss_hot", "C3"), ("ss_hot_lowrc", "C4"), ("ss_cold", "C1"),
+                           ("ff_cold", "C2")):
         _, table = read_csv(ROOT / "doc" / "records" / f"smallsignal_{corner}.csv")
         _, noise = read_csv(ROOT / "doc" / "records" / f"noise_{corner}.csv")
         axes[0].plot(table["frequency_ghz"], table["gain_db"], colour, label=corner)

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 from labsweet import noise, sparams, waveform  # noqa: E402
 
-CORNERS = {"tt": 27.0, "ss_hot": 85.0, "ss_cold": -40.0, "ff_cold": -40.0}
+CORNERS = {"tt": 27.0, "ss_hot": 85.0, "ss_hot_lowrc": 85.0, "ss_cold": -40.0, "ff_cold": -40.0}
 RS = 50.0
 
 

@@ -34,49 +34,59 @@ attempts and their figures, and `doc/design_review.rst` the review findings.
 ## 1. Results
 
 The figures below come from the whole sign-off run of a clean clone of revision
-45310a6 (`.ci/run`, ds_core and g3_sensor extracted, the rest schematic), unless the
+@REV@ (`.ci/run`, ds_core and g3_sensor extracted, the rest schematic), unless the
 last column names another run. A dash is a corner that was not run.
 
-| figure | limit | tt | ss_hot | ss_cold | ff_cold | run |
+| figure | limit | tt | ss_hot | ss_hot_lowrc | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|---|---|
+| voltage gain, pin to load, 0.3 to 2.4 GHz (dB) | >= 6 | 9.03 | 8.50 | 6.86 | 9.94 | 9.72 | ac deck, extracted |
+| S11, 0.3 to 2.4 GHz (dB) | <= -7 | -10.36 | -7.44 | -9.06 | -10.23 | -13.82 | ac deck, extracted |
+| NF, source at 290 K (dB) | <= 5.5 | 5.45 | 6.32 | 7.04 | 4.34 | 4.31 | noise deck, extracted |
+| least mu, 10 MHz to 20 GHz | >= 1 | 1.019 | 1.019 | 1.026 | 1.017 | 1.021 | stability deck, extracted |
+| core gain on its own bench (dB) | >= 5.7 (own) | 9.07 | 8.54 | 6.90 | 9.99 | 9.76 | ds_core.toml, extracted |
+| IM3 after the calibration, 2.0/2.1 GHz, -25 dBm a tone (dBc) | <= -40 | -69.97 | -61.49 | -66.66 | -68.79 | -71.07 | im3, extracted |
+| IM3 with M3 off (dBc) | | -60.98 | -56.36 | -58.50 | -58.12 | -62.48 | im3, extracted |
+| IM3 improvement after the calibration (dB) | >= 10 | 9.00 | 5.13 | 8.15 | 10.67 | 8.59 | im3 (codes 32, 35, 63, 31, 32) |
+| tone gain after the calibration (dB) | >= 6 | 9.22 | 8.65 | 7.17 | 10.25 | 9.83 | im3, extracted |
+| least gain at the calibrated code (dB) | >= 6 (own) | 9.22 | 8.55 | 7.26 | 10.17 | 9.87 | cal, extracted |
+| code steps over which the composite g3 falls | 0 | 0 | 0 | 0 | 0 | 0 | sweep, extracted |
+| composite g3 zero crossings, codes 0 to 63 | 1 | 1 | 1 | 1 | 1 | 1 | sweep, extracted |
+| core's DC g3 crossing (code) | | 21.29 | 32.25 | 41.35 | 15.91 | 21.50 | sweep, extracted |
+| sensor code from DC sweeps against the core's crossing (LSB) | <= 0.5 (own) | 0.26 | 1.34 | 6.07 | 1.23 | 0.20 | sweep, extracted |
+| sensor code over 20 mismatch samples at tt (LSB) | <= 2 | 3.33 (2 of 20 outside) | - | - | - | - | sweep, extracted |
+| decision noise, estimate from .noise (LSB rms) | <= 0.15 (own) | 19.1 | 18.1 | 76.4 | 12.3 | 31.7 | sweep, extracted |
+| calibrated code against the core's crossing (LSB) | <= 1 | 10.71 | 2.75 | 21.65 | 15.09 | 10.50 | cal (codes 32, 35, 63, 31, 32) |
+| cycles from cal_start to cal_done | <= 128 | 126 | 126 | 126 | 126 | 126 | cal |
+| regulator phase margin (deg) | >= 45 (own) | 62.2 | 69.2 | 70.9 | 69.3 | 63.0 | loop deck |
+| model IM3 with M3 off against the transistors (dB) | <= 3 | 0.59 | 0.87 | 0.58 | 0.88 | 0.48 | model (model against the extracted core) |
+| model's least gain, 0.3 to 2.4 GHz (dB) | >= 6 (own) | 9.01 | 8.48 | 6.84 | 9.92 | 9.70 | model |
+| sequencer: route violations; worst setup and hold slack, slow and fast, 5 % derate (ns) | 0; >= 0 | 0; 0.381, 0.403, 1.374, 0.133 | - | - | - | - | flow (stock OpenROAD flow, sky130hd) |
+| supply power, calibration idle (mW) | <= 25, tt | 23.48 | - | - | - | - | power deck, warm start |
+
+Fast and typical silicon at 85 C lie outside the locked corners, and the same
+run judges the gain and the crossing there in rows of the project's own
+(gain_hot, g3_rising_hot, g3_one_crossing_hot), with the fast corner's low
+resistors and the typical corner's nominal ones.
+
+| figure | limit | ff, 1.62 V | ff, 1.98 V | tt, 1.62 V | tt, 1.98 V | run |
 |---|---|---|---|---|---|---|
-| voltage gain, pin to load, 0.3 to 2.4 GHz (dB) | >= 6 | 6.74 | 6.03 | 7.47 | 7.50 | ac deck, extracted |
-| S11, 0.3 to 2.4 GHz (dB) | <= -7 | -8.76 | -6.26 | -8.24 | -12.15 | ac deck, extracted |
-| NF, source at 290 K (dB) | <= 5.5 | 6.33 | 7.36 | 5.21 | 5.06 | noise deck, extracted |
-| least mu, 10 MHz to 20 GHz | >= 1 | 1.021 | 1.020 | 1.018 | 1.023 | stability deck, extracted |
-| core gain on its own bench (dB) | >= 5.7 (own) | 6.79 | 6.07 | 7.51 | 7.55 | ds_core.toml, extracted |
-| IM3 improvement at the DC crossing, 2.0/2.1 GHz (dB) | >= 10 | 13.7 | 8.2 | 15.7 | - | im3_paths records, extracted core |
-| IM3 after the calibration, 2.0/2.1 GHz, -25 dBm a tone (dBc) | <= -40 | -72.13 | -62.26 | -63.67 | -78.82 | im3, extracted |
-| IM3 with M3 off (dBc) | | -63.97 | -59.43 | -58.98 | -65.26 | im3, extracted |
-| IM3 improvement after the calibration (dB) | >= 10 | 8.16 | 2.84 | 4.69 | 13.56 | im3 (codes 32, 32, 31, 33) |
-| tone gain after the calibration (dB) | >= 6 | 6.90 | 6.16 | 7.42 | 7.62 | im3, extracted |
-| code steps over which the composite g3 falls | 0 | 0 | 0 | 0 | 0 | sweep, extracted |
-| composite g3 zero crossings, codes 0 to 63 | 1 | 1 | 1 | 1 | 1 | sweep, extracted |
-| sensor code from DC sweeps against the core's crossing (LSB) | <= 0.5 (own) | 0.93 | 1.87 | 3.09 | 0.18 | sweep, extracted |
-| sensor code over 20 mismatch samples at tt (LSB) | <= 2 | 3.41 (6 of 20 outside) | - | - | - | sweep, extracted |
-| decision noise, estimate from .noise (LSB rms) | <= 0.15 (own) | 32.5 | 28.7 | 70.3 | 50.4 | sweep, extracted |
-| calibrated code against the core's crossing (LSB) | <= 1 | 9.59 | 9.05 | 15.15 | 11.97 | cal (codes 32, 32, 31, 33) |
-| cycles from cal_start to cal_done | <= 128 | 126 | 126 | 126 | 126 | cal |
-| regulator phase margin (deg) | >= 45 (own) | 62.4 | 69.2 | 63.6 | 63.4 | loop deck |
-| model IM3 with M3 off against the transistors (dB) | <= 3 | 0.74 | 0.89 | 0.58 | 0.60 | model (model against the extracted core) |
-| model's least gain, 0.3 to 2.4 GHz (dB) | >= 6 (own) | 6.73 | 6.01 | 7.46 | 7.49 | model |
-| sequencer: route violations; worst setup and hold slack, slow and fast, 5 % derate (ns) | 0; >= 0 | 0; 0.381, 0.403, 1.374, 0.133 | - | - | - | flow (stock OpenROAD flow, sky130hd) |
-| supply power, calibration idle (mW) | <= 25, tt | 22.86 | - | - | - | power deck, warm start |
+| voltage gain, 0.3 to 2.4 GHz (dB) | >= 6 | 7.65 | 8.14 | 8.30 | 8.76 | ac deck, extracted |
+| core's DC g3 crossing (code), one crossing, rising | | 50.59 | 41.48 | 39.84 | 28.09 | core_sweep, extracted |
 
-The calibration in transient does not yet find the crossing: with the drawn sensor it
-ends at codes 31 to 33 against crossings at 21 to 46 (design notes 3.11 and 3.14: the
-sense node's resistance is about 0.4 kohm instead of 10 kohm, and the first bit is taken
-while the sensor's turn-on still moves the core's output). The improvement after the
-calibration is that of those codes; the row at the DC crossing shows what the core gives
-at the code the sensor should find. Near -75 dBc the im3 bench's 20 ns window reaches its
-floor, so the improvement at tt is known to about 2 dB (design notes 5.8).
+`doc/records/crossings.txt` (written by `benches/crossings.py`, schematic) runs each
+block's shortest bench at the crossings of the specification's ranges: the gain is
+7.3 dB or more, the crossing lies between codes 14.9 and 51.6, and the regulator keeps
+54.9 degrees of phase margin or more at all seven.
 
-The whole CI (`bash .ci/run` on a clean clone, empty HOME) of 45310a6 took 29.0
-minutes on 8 cores: 0.6 for the set-up, 24.2 for the stage's rows (the drawn blocks'
-checks beside them) and 4.2 for its planted faults. Each bench's time at tt in that
-run, with the others running beside it: ac 1.8 minutes, noise 1.9, stability 1.7,
-im3 13.9 (its two decks at once), cal 10.2, sweep 1.7, each of the 20 mismatch samples
-1.2 to 3.8, power 2.3, model 1.3, flow 2.0, loop and logic under 0.1. Design notes
-5.10 give what was changed to get there from 52 minutes.
+The calibration in transient does not yet find the crossing: with the drawn sensor
+it ends at codes 31 to 35 at four corners and at 63 at ss_hot_lowrc, against
+crossings at 16 to 41 (design notes 3.11 and 3.14: the sense node's resistance is
+about 0.4 kohm instead of 10 kohm, and the first bit is taken while the sensor's
+turn-on still moves the core's output). The improvement after the calibration is
+that of those codes.
+
+The whole CI (`bash .ci/run` on a clean clone, empty HOME) of @REV@ took @CIMIN@
+minutes on 8 cores.
 
 The DS core and the g3 sensor are drawn (`layout/`), pass DRC and LVS in their own
 configurations (`signoff/ds_core.toml`, `signoff/g3_sensor.toml`), and every bench of
@@ -84,9 +94,10 @@ configurations (`signoff/ds_core.toml`, `signoff/g3_sensor.toml`), and every ben
 schematic. Unmet rows are listed with their reasons in `signoff/pending`.
 
 The recorded residual runs (`make records`, `doc/records/im3_paths_*.txt`, extracted
-core) give the IM3 improvement at the core's DC crossing at 2.0/2.1 GHz as 13.7 dB at
-tt, 8.2 dB at ss_hot and 15.7 dB at ss_cold, with the quadrature part of the residual
-under 0.07 of the auxiliary-off g3 and 0.5 pF more at mid moving it by 0.06.
+core) give the IM3 improvement at the core's DC crossing at 2.0/2.1 GHz as 10.2 dB at
+tt, 5.5 dB at ss_hot and 6.6 dB at ss_cold. The 2 GHz IM3 minimum lies above the
+crossing (codes 40, 56 and 56), because the output-swing term that the divider trim
+cancels grew with the gain (design notes 1.14).
 
 ![IM3 against code](doc/img/im3_code.png)
 
@@ -110,8 +121,10 @@ The pins of the top cell `labsweet` are listed below.
 | code[5:0] | output | auxiliary bias code, 32 after reset |
 | cal_done | output | high while the code is the result of a finished calibration, 126 clock cycles after the cal_start edge |
 
-The bias and the output level need 5 us after enable (4.9 us at ss_cold, 2.7 us at tt) to
-settle within 2 mV, and a calibration should start no earlier than 3 us after enable. The sequencer leaves reset on the third clk edge after enable rises.
+The bias and the output level settle within 2 mV in 5.1 us after enable at ss_cold (3.3 us
+at tt, 2.8 us at ff_cold; enable transients of the whole stage, drawn blocks extracted, run
+once for this revision and not kept as a bench), so a calibration should start no earlier
+than 5 us after enable. The sequencer leaves reset on the third clk edge after enable rises.
 
 ## 3. Tools
 
